@@ -1,38 +1,12 @@
-// mintrip_seq: the sequencer of the mintrip MEMS switch driver.
-//
-// It runs on VDDS, the switched logic supply of mintrip_pwr, from a 1 MHz clock.
-// One FSM and one counter set wake-up, the 35 us blanking time, the integration
-// window, the strobe and the diagnosis; every count is a parameter in clock cycles.
-//
-// Reset is asynchronous and active while rst_n, por_n or en is low (en low removes
-// VDDS in silicon, so every output must already be 0); it is released on the
-// second clock edge after all three are high. Every output is 0 in reset.
-//
-// Counts, clock edges after the reset release (edge 1 is the first):
-//   edge 1                pd_n rises (bias on)
-//   edge N_WAKE           armed rises if hv_ok (2-flop synchronised) is high,
-//                         else on the first edge after that with hv_ok: with the
-//                         release on en's 2nd edge, armed comes 6 to 7 us after en.
-// Counts from e1, the edge on which drv_on (normal) or ref_arm (cal) rises; e0 = e1-1
-// is the edge on which rel rises (normal) and the mode is taken from cal:
-//   e1 + T_BLANK          keep falls, int_run rises
-//   e1 + T_BLANK + 1      ref_on rises (cal mode only)
-//   e1 + T_STROBE         strobe high for one cycle
-//   e1 + T_DIAG           diag = comp, valid = 1, byp = 1 (normal mode only)
-// Release (act low, or hv_ok low), edge r0: drv_on, ref_on, byp fall; edge r0+1:
-// rel, int_run, ref_arm, diag, valid fall and keep returns to 1. A new act is taken
-// only T_GUARD or more cycles after that edge (design review R12), and only on a new
-// rising edge of act. drv_on and byp are also gated by the raw hv_ok, so that they
-// fall at once when VHV collapses, without waiting for the synchroniser (R8).
+// Sequencer of the mintrip MEMS switch driver, on the switched supply VDDS at 1 MHz.
 
 `timescale 1ns/1ps
 
 module mintrip_seq #(
-    parameter int N_WAKE   = 5,    // counted edges from reset release to armed (R4)
+    parameter int N_WAKE   = 3,    // counted edges from reset release to armed
     parameter int T_BLANK  = 35,   // blanking: 5 tau of 1 Mohm x 5 pF plus margin
     parameter int T_STROBE = 215,  // window end: more than 5 RC after the slowest pull-in
-    parameter int T_DIAG   = 217,  // comparator latch settled 2 cycles after its strobe
-    parameter int T_GUARD  = 200   // re-actuation guard: beam return 60 to 115 us (R12)
+    parameter int T_DIAG   = 217   // comparator latch settled 2 cycles after its strobe
 ) (
     input  logic       clk,      // 1 MHz
     input  logic       rst_n,    // host reset, active low
@@ -43,7 +17,7 @@ module mintrip_seq #(
     input  logic [5:0] trim,     // threshold code, static
     input  logic       comp,     // comparator latch output, settled 2 cycles after strobe
     input  logic       hv_ok,    // VHV above about 6.5 V, from mintrip_bias
-    output logic       pd_n,     // bias power-down, active low
+    input  logic       guard,    // release timer running, from mintrip_pwr
     output logic       drv_on,   // output pull-up MP on (level shifter A)
     output logic       rel,      // output pull-down MN released
     output logic       keep,     // sense-node keeper on
@@ -59,16 +33,16 @@ module mintrip_seq #(
 );
 
     // Counter wide enough for every count plus one (the saturated end of the window).
-    localparam int CMAX = (T_DIAG + 1 > T_GUARD) ? T_DIAG + 1 : T_GUARD;
-    localparam int CW   = $clog2(CMAX + 1);
+    localparam int CW = $clog2(T_DIAG + 2);
 
     localparam logic [2:0] S_WAKE  = 3'd0,  // counting to armed
-                           S_IDLE  = 3'd1,  // armed, keeper on, guard counting
+                           S_IDLE  = 3'd1,  // keeper on, armed unless guard
                            S_START = 3'd2,  // rel high (normal), drv_on on the next edge
                            S_RUN   = 3'd3,  // blanking, window, strobe, diagnosis held
                            S_STOP  = 3'd4;  // drv_on/ref_on/byp are low, the rest next
 
-    // Reset: asserted at once, released on the 2nd clock edge.
+    // RESET
+    // Asserted at once, released on the 2nd clock edge.
     logic rst_a_n;
     logic rs0, rst_s_n;
     assign rst_a_n = rst_n & por_n & en;
@@ -77,23 +51,25 @@ module mintrip_seq #(
         if (!rst_a_n) {rst_s_n, rs0} <= 2'b00;
         else          {rst_s_n, rs0} <= {rs0, 1'b1};
 
-    // 2-flop synchronisers for act, cal, hv_ok, plus the previous act for its edge.
-    logic a0, a1, a2, c0, c1, h0, h1;
+    // SYNCHRONISERS
+    logic a0, a1, a2, c0, c1, h0, h1, g0, g1;
     always_ff @(posedge clk or negedge rst_s_n)
-        if (!rst_s_n) {a2, a1, a0, c1, c0, h1, h0} <= '0;
+        if (!rst_s_n) {a2, a1, a0, c1, c0, h1, h0, g1, g0} <= '0;
         else begin
             {a2, a1, a0} <= {a1, a0, act};
             {c1, c0}     <= {c0, cal};
             {h1, h0}     <= {h0, hv_ok};
+            {g1, g0}     <= {g0, guard};
         end
 
-    logic act_s, act_rise, cal_s, hv_s;
+    logic act_s, act_rise, cal_s, hv_s, ready;
     assign act_s    = a1;
     assign act_rise = a1 & ~a2;
     assign cal_s    = c1;
     assign hv_s     = h1;
+    assign ready    = h1 & ~g1;     // VHV up and the release timer done
 
-    // The FSM and its counter; every output but drv_on and byp is a flop of its own.
+    // STATE MACHINE
     logic [2:0]    state;
     logic [CW-1:0] cnt;
     logic          cal_mode, drv_q, byp_q;
@@ -103,7 +79,6 @@ module mintrip_seq #(
             state    <= S_WAKE;
             cnt      <= '0;
             cal_mode <= 1'b0;
-            pd_n     <= 1'b0;
             rel      <= 1'b0;
             drv_q    <= 1'b0;
             keep     <= 1'b0;
@@ -117,7 +92,6 @@ module mintrip_seq #(
             diag     <= 1'b0;
             valid    <= 1'b0;
         end else begin
-            pd_n <= 1'b1;
             if (state == S_WAKE || state == S_IDLE)
                 dac <= trim;            // held constant from act to the end of the cycle
 
@@ -127,18 +101,15 @@ module mintrip_seq #(
                         cnt <= cnt + 1'b1;
                     else if (hv_s) begin
                         state <= S_IDLE;
-                        armed <= 1'b1;
+                        armed <= ready;
                         keep  <= 1'b1;
-                        cnt   <= CW'(T_GUARD);  // no release yet: no guard
                     end
                 end
 
                 S_IDLE: begin
-                    armed <= hv_s;
+                    armed <= ready;
                     keep  <= hv_s;
-                    if (cnt < CW'(T_GUARD))
-                        cnt <= cnt + 1'b1;
-                    if (act_rise && hv_s && armed && cnt >= CW'(T_GUARD)) begin
+                    if (act_rise && ready && armed) begin
                         state    <= S_START;
                         cal_mode <= cal_s;
                         rel      <= ~cal_s;     // cal mode keeps OUT low (R11)
@@ -186,7 +157,7 @@ module mintrip_seq #(
 
                 S_STOP: begin
                     state   <= S_IDLE;
-                    armed   <= hv_s;
+                    armed   <= ready;
                     keep    <= hv_s;
                     rel     <= 1'b0;
                     int_run <= 1'b0;
@@ -194,7 +165,7 @@ module mintrip_seq #(
                     strobe  <= 1'b0;
                     diag    <= 1'b0;
                     valid   <= 1'b0;
-                    cnt     <= CW'(1);          // guard counts from the edge rel falls
+                    cnt     <= '0;
                 end
 
                 default: state <= S_STOP;
@@ -202,7 +173,7 @@ module mintrip_seq #(
         end
     end
 
-    // VHV collapse: the HV drive falls without waiting for a clock edge.
+    // HV drive falls on VHV collapse without waiting for a clock edge
     assign drv_on = drv_q & hv_ok;
     assign byp    = byp_q & hv_ok;
 

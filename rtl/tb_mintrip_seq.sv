@@ -1,10 +1,4 @@
-// tb_mintrip_seq: self-checking Icarus testbench of the sequencer.
-//
-// Every edge of every 1-bit output is time-stamped; each test clears the stamps,
-// drives the pins and compares the stamps with the sequence in mintrip_seq.sv.
-// One line per failed check, then the line "N passed, M failed".
-// Build and run: iverilog -g2012 -o build/sim/tb_mintrip_seq.vvp rtl/mintrip_seq.sv
-//                rtl/tb_mintrip_seq.sv && vvp -n build/sim/tb_mintrip_seq.vvp
+// Self-checking Icarus testbench of mintrip_seq.
 
 `timescale 1ns/1ps
 
@@ -13,10 +7,11 @@ module tb_mintrip_seq;
     localparam realtime TCK = 1000.0;   // 1 MHz
 
     logic clk = 1'b0, clk_run = 1'b1;
-    logic rst_n = 1'b0, por_n = 1'b0, en = 1'b0, act = 1'b0, cal = 1'b0;
+    logic rst_n = 1'b1, por_n = 1'b0, en = 1'b1, act = 1'b0, cal = 1'b0;
     logic [5:0] trim = 6'h2A;
     logic comp = 1'b0, hv_ok = 1'b1;
-    wire pd_n, drv_on, rel, keep, int_run, ref_arm, ref_on, strobe, byp, armed, diag, valid;
+    logic guard = 1'b0;
+    wire drv_on, rel, keep, int_run, ref_arm, ref_on, strobe, byp, armed, diag, valid;
     wire [5:0] dac;
 
     mintrip_seq dut (.*);
@@ -28,11 +23,11 @@ module tb_mintrip_seq;
     end
 
     // Output bits, their rise and fall stamps and counts.
-    localparam int PD = 0, DRV = 1, REL = 2, KEEP = 3, INT = 4, RARM = 5, RON = 6,
-                   STB = 7, BYP = 8, ARM = 9, DIAG = 10, VAL = 11, NO = 12;
+    localparam int DRV = 0, REL = 1, KEEP = 2, INT = 3, RARM = 4, RON = 5,
+                   STB = 6, BYP = 7, ARM = 8, DIAG = 9, VAL = 10, NO = 11;
     wire [NO-1:0] o = {valid, diag, armed, byp, strobe, ref_on, ref_arm, int_run, keep, rel,
-                       drv_on, pd_n};
-    string   name [NO] = '{"pd_n", "drv_on", "rel", "keep", "int_run", "ref_arm", "ref_on",
+                       drv_on};
+    string   name [NO] = '{"drv_on", "rel", "keep", "int_run", "ref_arm", "ref_on",
                            "strobe", "byp", "armed", "diag", "valid"};
     realtime tr [NO], tf [NO];
     int      nr [NO], nf [NO];
@@ -45,6 +40,19 @@ module tb_mintrip_seq;
         end
         o_prev = o;
     end
+
+    // Release timer of mintrip_pwr: high from drv_on rising until T_TIMER after it falls.
+    localparam realtime T_TIMER = 150.0 * TCK;
+    realtime t_drv_fall = -1.0;
+    always @(drv_on)
+        if (drv_on === 1'b1) guard <= #(200.0) 1'b1;
+        else if (guard === 1'b1) begin
+            t_drv_fall = $realtime;
+            fork begin
+                #(T_TIMER);
+                if (drv_on !== 1'b1 && $realtime >= t_drv_fall + T_TIMER - 0.001) guard = 1'b0;
+            end join_none
+        end
 
     task automatic clear();
         for (int i = 0; i < NO; i++) begin tr[i] = -1.0; tf[i] = -1.0; nr[i] = 0; nf[i] = 0; end
@@ -101,15 +109,21 @@ module tb_mintrip_seq;
     endtask
 
     realtime t0, t1, t_act, t_off, t_hv;
+    int unknown;
     realtime t_relf;
 
     initial begin
         clear();
 
         // ---------------------------------------------------------------- reset
+        // VDDS returns with en and rst_n already high: por_n alone must reset (R19).
         #(3 * TCK);
-        check_all_zero("en low at start");
-        en = 1'b1; por_n = 1'b1;        // rst_n still low
+        unknown = 0;
+        for (int i = 0; i < NO; i++) if ($isunknown(o[i])) unknown++;
+        for (int i = 0; i < 6; i++) if ($isunknown(dac[i])) unknown++;
+        $display("unknown_outputs = %0d", unknown);
+        check_all_zero("por_n low with en and rst_n high");
+        rst_n = 1'b0; por_n = 1'b1;
         #(5 * TCK);
         check_all_zero("rst_n low, en and por_n high");
 
@@ -124,9 +138,8 @@ module tb_mintrip_seq;
         after_edge(1.0);
         por_n = 1'b1; t0 = $realtime;
         #(12 * TCK);
-        check_in(tr[PD] - t0, 2 * TCK, 3 * TCK, "pd_n after por_n rose (release on 2nd edge)");
-        check_dt(tr[ARM] - tr[PD], 4 * TCK, "armed on the 5th counted edge, pd_n the 1st");
-        check(nr[PD] == 1 && nr[ARM] == 1, "pd_n and armed rise once");
+        check_in(tr[ARM] - t0, 4 * TCK, 5 * TCK, "armed on the 3rd edge after the reset release");
+        check(nr[ARM] == 1, "armed rises once");
         check(keep === 1'b1 && tr[KEEP] == tr[ARM], "keep rises with armed");
         check(dac === trim, $sformatf("dac follows trim when idle: %h vs %h", dac, trim));
 
@@ -141,13 +154,12 @@ module tb_mintrip_seq;
             after_edge(1.0 + p * 240.0);
             en = 1'b1; t0 = $realtime;
             #(12 * TCK);
-            check(tr[ARM] > 0.0 && tr[ARM] - t0 <= 8000.0,
-                  $sformatf("armed %0.3f us after en (phase %0d), want <= 8 us",
+            check(tr[ARM] > 0.0 && tr[ARM] - t0 <= 6000.0,
+                  $sformatf("armed %0.3f us after en (phase %0d), want <= 6 us",
                             (tr[ARM] - t0) / 1000.0, p));
-            check_in(tr[PD] - t0, 2 * TCK, 3 * TCK, $sformatf("pd_n after en, phase %0d", p));
         end
 
-        // hv_ok low at wake: pd_n rises, armed waits for hv_ok (2-flop synchroniser);
+        // hv_ok low at wake: armed waits for hv_ok (2-flop synchroniser);
         // an act held from before armed and an act pulse while not armed are ignored.
         en = 1'b0; hv_ok = 1'b0;
         #(3 * TCK);
@@ -159,8 +171,7 @@ module tb_mintrip_seq;
         #(4 * TCK);
         act = 1'b0;
         #(15 * TCK);
-        check(pd_n === 1'b1 && armed === 1'b0 && keep === 1'b0,
-              "hv_ok low: pd_n high, armed and keep low");
+        check(armed === 1'b0 && keep === 1'b0, "hv_ok low: armed and keep low");
         act = 1'b1;                     // while not armed: held through arming
         #(5 * TCK);
         #(0.2 * TCK);
@@ -216,7 +227,7 @@ module tb_mintrip_seq;
         check_dt(tr[BYP] - tr[VAL], 0.0, "byp rises with valid");
         check_none(RARM, "normal mode");
         check_none(RON, "normal mode");
-        check(nf[ARM] == 0, "armed stays high through the cycle");
+        check(nf[ARM] == 1 && tf[ARM] > tf[DRV], "armed high through the cycle, low after the release");
         // Release order.
         check_in(tf[DRV] - t_off, 2 * TCK, 3 * TCK, "drv_on falls after act fell");
         check_dt(tf[BYP] - tf[DRV], 0.0, "byp falls with drv_on");
@@ -228,18 +239,24 @@ module tb_mintrip_seq;
         check(dac === 6'h3F, "dac takes the new trim after release");
         t_relf = tf[REL];
 
-        // ---------------------------------- re-actuation guard (design review R12)
-        // act 150 us after rel fell: ignored; act 210 us after: accepted.
-        #(t_relf + 150.5 * TCK - $realtime);
+        // ------------------------------------ re-actuation guard (R12, R18)
+        // Armed falls at the release and returns 2 to 3 cycles after guard falls; an act
+        // while guard is high is ignored, and so is one held across guard falling.
+        check(armed === 1'b0 && guard === 1'b1, "armed low while the release timer runs");
+        #(t_relf + 100.5 * TCK - $realtime);
         clear();
         act = 1'b1;
         #(20 * TCK);
         act = 1'b0;
-        check_none(REL, "act 150 us after release");
-        #(t_relf + 210.5 * TCK - $realtime);
+        check_none(REL, "act 100 us after release");
+        wait (guard === 1'b0);
+        t1 = $realtime;
+        #(5 * TCK);
+        check_in(tr[ARM] - t1, TCK, 3 * TCK, "armed after guard fell (2 flops)");
+        #(0.5 * TCK);
         act = 1'b1; t_act = $realtime;
         #(5 * TCK);
-        check_in(tr[REL] - t_act, 2 * TCK, 3 * TCK, "act 210 us after release accepted");
+        check_in(tr[REL] - t_act, 2 * TCK, 3 * TCK, "act after the guard accepted");
         #(230 * TCK);
         check_dt(tr[VAL] - tr[DRV], 217 * TCK, "valid after a guarded act");
         check(diag === 1'b0 && valid === 1'b1, "diag = comp (0)");
@@ -247,43 +264,15 @@ module tb_mintrip_seq;
         #(10 * TCK);
         t_relf = tf[REL];
 
-        // act held from 150 us to 260 us after release: no new edge, ignored.
-        #(t_relf + 150.5 * TCK - $realtime);
+        // act held from 100 us after release until past the guard: no new edge, ignored.
+        #(t_relf + 100.5 * TCK - $realtime);
         clear();
         act = 1'b1;
         #(110 * TCK);
+        check(nf[ARM] == 0 && nr[ARM] == 1, "armed back while act is held");
         check_none(REL, "act held from inside the guard");
         act = 1'b0;
         #(10 * TCK);
-
-        // The guard's exact count: rel rises on the 3rd edge after act, so an act
-        // 196.5 us after rel fell would start at 199 cycles (ignored), at 197.5 us at
-        // 200 cycles (taken).
-        act = 1'b1;
-        #(5 * TCK);
-        act = 1'b0;
-        #(10 * TCK);
-        t_relf = tf[REL];
-        clear();
-        #(t_relf + 196.5 * TCK - $realtime);
-        act = 1'b1;
-        #(5 * TCK);
-        act = 1'b0;
-        check_none(REL, "act starting 199 cycles after release");
-        #(20 * TCK);
-        act = 1'b1;                     // a taken act, for a new release
-        #(5 * TCK);
-        act = 1'b0;
-        #(10 * TCK);
-        t_relf = tf[REL];
-        clear();
-        #(t_relf + 197.5 * TCK - $realtime);
-        act = 1'b1; t_act = $realtime;
-        #(5 * TCK);
-        act = 1'b0;
-        check(nr[REL] == 1, "act starting 200 cycles after release taken");
-        check_dt(tr[REL] - t_relf, 200 * TCK, "guard of 200 cycles from rel falling");
-        #(210 * TCK);
 
         // ------------------------------------------------------------- cal mode
         cal = 1'b1;
@@ -375,6 +364,8 @@ module tb_mintrip_seq;
         after_edge(1.0);
         en = 1'b1;
         #(10 * TCK);
+        check(armed === 1'b0 && guard === 1'b1, "quick re-wake waits for the release timer");
+        #(150 * TCK);
         check(armed === 1'b1, "wakes again after en");
 
         // rst_n low mid-cycle: all outputs 0 at once as well.
@@ -386,9 +377,10 @@ module tb_mintrip_seq;
         check_all_zero("rst_n low mid-cycle");
         act = 1'b0;
         rst_n = 1'b1;
-        #(10 * TCK);
+        #(160 * TCK);
         check(armed === 1'b1, "wakes again after rst_n");
 
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1);
         $finish;

@@ -26,7 +26,7 @@
 *
 * Resistors: res_high_po w = 0.35 um, R = 997 ohm/um (l + 0.247) + 0.72 k (head), tt.
 
-.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL HV_OK RBM_L=149.5 RDT_L=3309 RDB_L=3000 RDH_L=270
+.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL IG HV_OK RBM_L=149.5 RDT_L=3309 RDB_L=3000 RDH_L=270
 
 *** power-down control (VDD domain)
 * PDB = not PD_N; L = 0.5 keeps the always-on pair's leakage low at ff 85 C
@@ -71,6 +71,10 @@ XPD4  NBC PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 *** IL: 2 unit PMOS = 1.00 uA into the ladder
 XIL1  IL PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 XIL2  IL PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+
+*** IG: about 5 nA sink, 1/100 of MN1 by geometry
+XIG1  IG NG IG1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5
+XIG2  IG1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5
 
 *** NB: 1.0 uA (2 units) into a diode of the users' unit sink (HV W=2 L=2)
 XNF1  NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
