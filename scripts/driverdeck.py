@@ -1,0 +1,166 @@
+"""Whole-driver decks for the command benches, run in ngspice with the sequencer in Icarus."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from scripts import rawfile
+
+ROOT = Path(__file__).resolve().parents[1]
+SEQ_IMAGE = ROOT / "build" / "seq" / "mintrip_seq.vvp"
+OSDI = ROOT / "build" / "osdi" / "actuator.osdi"
+
+T_EN = 1e-6            # en rises
+T_ACT = 15e-6          # act rises, once armed
+T_CYCLE = 222e-6       # act to valid, with two cycles to spare
+SWEEP_SLOT = 2e-6      # ladder sweep: one code each slot
+SAVED = ["v(xdut.int)", "v(xdut.vth)", "v(xdut.sn)", "v(out)", "v(stb)", "v(valid)", "v(diag)",
+         "v(armed)"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    vhv: float
+    variant: int = 0                 # actuator: 0 working, 1 stuck-up, 2 stuck-down
+    cpar_pf: float = 5.0
+    cal: bool = False
+    code: int = 32
+    sweep: bool = False              # ladder sweep over every code before act
+    step_ff: float = 0.0             # capacitance switched onto the actuator node
+    step_delay: float = 100e-6       # after act
+    temp: float | None = None        # None keeps the corner's temperature
+    extra: list = field(default_factory=list)
+
+    @property
+    def t_act(self):
+        return T_ACT + (64 * SWEEP_SLOT if self.sweep else 0.0)
+
+    @property
+    def t_stop(self):
+        return self.t_act + T_CYCLE
+
+
+def header(vhv, temp=None):
+    """The corner's header from signoff, with VHV (and the temperature) set for this case."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, count = re.subn(r"(?im)^\.param\s+vhv\s*=.*$", f".param vhv={vhv}", text)
+    if count != 1:
+        raise SimulationError("the header sets no single .param vhv")
+    if temp is not None:
+        text, count = re.subn(r"(?im)^\.temp\s+.*$", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationError("the header sets no single .temp")
+    return text
+
+
+def trim_sources(case):
+    lines = []
+    for bit, name in zip(range(5, -1, -1), ["t5", "t4", "t3", "t2", "t1", "t0"]):
+        if case.sweep:
+            points = ["0 0"]
+            for code in range(64):
+                level = "{vdd}" if (code >> bit) & 1 else "0"
+                t0 = T_ACT + code * SWEEP_SLOT
+                points.append(f"{t0 + 5e-9:.9g} {level} {t0 + SWEEP_SLOT:.9g} {level}")
+            level = "{vdd}" if (case.code >> bit) & 1 else "0"
+            points.append(f"{case.t_act - SWEEP_SLOT + 5e-9:.9g} {level}")
+            lines.append(f"V{name} {name}_src 0 PWL({' '.join(points)})")
+        else:
+            level = "{vdd}" if (case.code >> bit) & 1 else "0"
+            lines.append(f"V{name} {name}_src 0 {level}")
+        lines.append(f"R{name} {name}_src {name} 1k")
+    return lines
+
+
+def deck(case, netlist):
+    act = case.t_act
+    lines = [
+        f"mintrip driver case {case.name}",
+        header(case.vhv, case.temp),
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'mintrip_analog.spice'}",
+        f".include {ROOT / 'benches' / 'mintrip_seq_cosim.inc'}",
+        "",
+        "* SUPPLIES",
+        "VVHV vhv_src 0 {vhv}",
+        "RVHV vhv_src vhv 10",
+        "VVDD vdd_src 0 {vdd}",
+        "RVDD vdd_src vdd 1",
+        "",
+        "* HOST",
+        "Vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)",
+        "Rclk clk_src clk 1k",
+        f"Ven en_src 0 PWL(0 0 {T_EN:.9g} 0 {T_EN + 5e-9:.9g} {{vdd}})",
+        "Ren en_src en 1k",
+        "Vrst rst_src 0 {vdd}",
+        "Rrst rst_src rst_n 1k",
+        f"Vact act_src 0 PWL(0 0 {act:.9g} 0 {act + 5e-9:.9g} {{vdd}})",
+        "Ract act_src act 1k",
+        f"Vcal cal_src 0 {'{vdd}' if case.cal else '0'}",
+        "Rcal cal_src cal 1k",
+        *trim_sources(case),
+        "",
+        "* SEQUENCER AND DRIVER",
+        "Xseq clk rst_n por_n en act cal t5 t4 t3 t2 t1 t0 comp hv_ok guard vdds",
+        "+ drv rel keep run arm refon stb d5 d4 d3 d2 d1 d0 byp armed diag valid mintrip_seq",
+        "Xdut vhv vdd 0 out en drv rel keep run arm refon stb byp d5 d4 d3 d2 d1 d0",
+        "+ comp hv_ok guard por_n vdds mintrip_analog",
+        "",
+        "* ROUTING AND SWITCH",
+        "Rser out node 1meg",
+        f"Cpar node 0 {case.cpar_pf}p",
+        f".model switch_model actuator variant={case.variant}",
+        "NACT node 0 switch_model",
+    ]
+    if case.step_ff:
+        on = act + case.step_delay
+        lines += [
+            f"Vstep step_ctl 0 PWL(0 0 {on:.9g} 0 {on + 10e-9:.9g} 1)",
+            "Sstep node step_top step_ctl 0 step_switch",
+            ".model step_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e14)",
+            f"Cstep step_top 0 {case.step_ff}f",
+            "Rstep step_top 0 1e12",
+        ]
+    lines += case.extra
+    lines += [
+        "",
+        ".save " + " ".join(SAVED),
+        ".control",
+        f"tran 0.1u {case.t_stop:.9g} 0 0.2u",
+        "set filetype=binary",
+        f"write {case.name}.raw " + " ".join(SAVED),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(case, workdir, timeout=900):
+    """Simulate one case in workdir and return its waveforms."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+        f"osdi '{OSDI}'\n")
+    path = workdir / f"{case.name}.sp"
+    path.write_text(deck(case, netlist))
+    raw = workdir / f"{case.name}.raw"
+    raw.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                            text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (workdir / f"{case.name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?i)\berror\b|aborted|too small", log):
+        raise SimulationError(f"{case.name}: ngspice failed, see {case.name}.log")
+    waves = rawfile.read(raw)
+    if waves["time"][-1] < 0.999 * case.t_stop:
+        raise SimulationError(f"{case.name}: the run stopped at {waves['time'][-1]:g} s")
+    return waves

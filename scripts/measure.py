@@ -1,0 +1,78 @@
+"""Measurements on driver waveforms: edges, values at edges, charge, margin, threshold."""
+
+import numpy as np
+
+BETA = 1.5         # mirror ratio, INT current over SN current
+CINT = 2.0e-12     # integrator capacitor (F)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level on the given edge, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value vectors differ in length or are too short")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def value_at(t, v, when):
+    t = np.asarray(t, dtype=float)
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"{when:g} s lies outside the run ({t[0]:g} to {t[-1]:g} s)")
+    return float(np.interp(when, t, v))
+
+
+def value_at_edge(t, v, clock, level, edge="rise", index=0):
+    """v at the index-th edge of clock through level."""
+    times = crossings(t, clock, level, edge)
+    if len(times) <= index:
+        raise MeasureError(f"clock has {len(times)} {edge} edges, edge {index} asked for")
+    return value_at(t, v, times[index])
+
+
+def logic_level(value, vdd):
+    """0 or 1 for a logic voltage; a level between 30% and 70% of vdd is an error."""
+    if value <= 0.3 * vdd:
+        return 0
+    if value >= 0.7 * vdd:
+        return 1
+    raise MeasureError(f"logic level {value:.3f} V is undecided at vdd = {vdd} V")
+
+
+def capacitance_ff(vint, vact, beta=BETA, cint=CINT):
+    """Capacitance step on the actuation node that leaves vint on the integrator."""
+    if vact <= 0:
+        raise MeasureError("actuation voltage must be positive")
+    return vint * cint / beta / vact * 1e15
+
+
+def margin_mv(working, stuck):
+    """Working minus the highest stuck reading, in mV."""
+    stuck = list(stuck)
+    if not stuck:
+        raise MeasureError("no stuck reading given")
+    return (working - max(stuck)) * 1e3
+
+
+def threshold_ff(steps_ff, vints, vth):
+    """Step at which a straight line through (step, vint) reaches vth."""
+    steps_ff = np.asarray(steps_ff, dtype=float)
+    vints = np.asarray(vints, dtype=float)
+    if steps_ff.size < 2 or steps_ff.size != vints.size:
+        raise MeasureError("need two or more steps with one reading each")
+    slope, offset = np.polyfit(steps_ff, vints, 1)
+    if slope <= 0:
+        raise MeasureError(f"integrator reading does not rise with the step (slope {slope:g})")
+    return float((vth - offset) / slope)

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from scripts import measure, rawfile
+
+# known_charge.sp: 0.648 pC of pull-in charge, then 100 nA from 210 us; strobe rises at 215 us
+PULL_IN_CHARGE = 0.5 * 21.6e-9 * 60e-6
+RAMP_CHARGE = 100e-9 * 5e-6
+CINT = 2e-12
+VDD = 1.8
+
+
+@pytest.fixture
+def waves(known_charge):
+    return rawfile.read(known_charge / "known_charge.raw")
+
+
+def test_integrator_reading_at_the_rising_strobe_edge(waves):
+    vint = measure.value_at_edge(waves["time"], waves["v(int)"], waves["v(stb)"], VDD / 2)
+    assert vint == pytest.approx((PULL_IN_CHARGE + RAMP_CHARGE) / CINT, abs=1e-3)
+
+
+def test_falling_edge_reads_differently(waves):
+    rising = measure.value_at_edge(waves["time"], waves["v(int)"], waves["v(stb)"], VDD / 2)
+    falling = measure.value_at_edge(waves["time"], waves["v(int)"], waves["v(stb)"], VDD / 2,
+                                    edge="fall")
+    assert falling - rising == pytest.approx(0.050, abs=2e-3)
+
+
+def test_capacitance_from_known_charge():
+    # 1.5 x 96 fF x 9 V on 2 pF
+    vint = 1.5 * 96e-15 * 9.0 / CINT
+    assert measure.capacitance_ff(vint, 9.0) == pytest.approx(96.0, rel=1e-6)
+
+
+def test_capacitance_catches_a_doubled_mirror_ratio():
+    vint = 2 * 1.5 * 96e-15 * 9.0 / CINT
+    assert measure.capacitance_ff(vint, 9.0) == pytest.approx(192.0, rel=1e-6)
+    assert measure.capacitance_ff(vint, 9.0, beta=3.0) == pytest.approx(96.0, rel=1e-6)
+
+
+def test_crossings_interpolate_both_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([2.75])
+
+
+@pytest.mark.parametrize("stuck", [[0.10, 0.30], [0.30, 0.10]])
+def test_margin_takes_the_higher_stuck_reading_in_either_order(stuck):
+    assert measure.margin_mv(0.65, stuck) == pytest.approx(350.0)
+
+
+def test_margin_without_stuck_reading_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.margin_mv(0.65, [])
+
+
+def test_threshold_of_a_known_line():
+    steps = [0.0, 100.0]
+    vints = [0.05, 0.05 + 100 * 0.0066]
+    assert measure.threshold_ff(steps, vints, 0.05 + 50 * 0.0066) == pytest.approx(50.0)
+
+
+def test_threshold_with_a_falling_line_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_ff([0.0, 100.0], [0.5, 0.1], 0.3)
+
+
+@pytest.mark.parametrize("value,bit", [(0.1, 0), (1.7, 1)])
+def test_logic_levels(value, bit):
+    assert measure.logic_level(value, VDD) == bit
+
+
+def test_undecided_logic_level_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(0.9, VDD)
+
+
+def test_edge_missing_fails():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at_edge(t, t, np.zeros_like(t), 0.9)
