@@ -1,5 +1,3 @@
-* Sequencer for the transistor benches: rtl/mintrip_seq.sv in Icarus through d_cosim, built by
-* `make all` into build/seq/mintrip_seq.vvp.
 
 .subckt mintrip_seq clk rst_n por_n en act cal t5 t4 t3 t2 t1 t0 comp hv_ok guard vdds
 + drv rel keep run arm refon stb d5 d4 d3 d2 d1 d0 byp armed diag valid

@@ -36,7 +36,10 @@ class Case:
     step_ff: float = 0.0             # capacitance switched onto the actuator node
     step_delay: float = 100e-6       # after act
     temp: float | None = None        # None keeps the corner's temperature
+    sources: dict = field(default_factory=dict)   # replaces a default source: vhv, en, act, clk
     extra: list = field(default_factory=list)
+    saved: list = field(default_factory=lambda: list(SAVED))
+    stop: float | None = None
 
     @property
     def t_act(self):
@@ -44,7 +47,10 @@ class Case:
 
     @property
     def t_stop(self):
-        return self.t_act + T_CYCLE
+        return self.stop if self.stop is not None else self.t_act + T_CYCLE
+
+    def source(self, name, default):
+        return self.sources.get(name, default)
 
 
 def header(vhv, temp=None):
@@ -89,21 +95,21 @@ def deck(case, netlist):
         f".include {ROOT / 'benches' / 'mintrip_seq_cosim.inc'}",
         "",
         "* SUPPLIES",
-        "VVHV vhv_src 0 {vhv}",
+        "VVHV vhv_src 0 " + case.source("vhv", "{vhv}"),
         "RVHV vhv_src vhv 10",
         "VVDD vdd_src 0 {vdd}",
         "RVDD vdd_src vdd 1",
         "",
         "* HOST",
-        "Vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)",
+        "Vclk clk_src 0 " + case.source("clk", "PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)"),
         "Rclk clk_src clk 1k",
-        f"Ven en_src 0 PWL(0 0 {T_EN:.9g} 0 {T_EN + 5e-9:.9g} {{vdd}})",
+        "Ven en_src 0 " + case.source("en", f"PWL(0 0 {T_EN:.9g} 0 {T_EN + 5e-9:.9g} {{vdd}})"),
         "Ren en_src en 1k",
         "Vrst rst_src 0 {vdd}",
         "Rrst rst_src rst_n 1k",
-        f"Vact act_src 0 PWL(0 0 {act:.9g} 0 {act + 5e-9:.9g} {{vdd}})",
+        "Vact act_src 0 " + case.source("act", f"PWL(0 0 {act:.9g} 0 {act + 5e-9:.9g} {{vdd}})"),
         "Ract act_src act 1k",
-        f"Vcal cal_src 0 {'{vdd}' if case.cal else '0'}",
+        "Vcal cal_src 0 " + case.source("cal", "{vdd}" if case.cal else "0"),
         "Rcal cal_src cal 1k",
         *trim_sources(case),
         "",
@@ -129,13 +135,14 @@ def deck(case, netlist):
             "Rstep step_top 0 1e12",
         ]
     lines += case.extra
+    saved = " ".join(case.saved)
     lines += [
         "",
-        ".save " + " ".join(SAVED),
+        f".save {saved}" if saved != "all" else "",
         ".control",
         f"tran 0.1u {case.t_stop:.9g} 0 0.2u",
         "set filetype=binary",
-        f"write {case.name}.raw " + " ".join(SAVED),
+        f"write {case.name}.raw {saved}",
         ".endc",
         ".end",
     ]

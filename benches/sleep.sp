@@ -1,0 +1,22 @@
+mintrip power-down current after an actuation, a release and the release timer
+.include spice/mintrip_analog.spice
+.include benches/mintrip_seq_cosim.inc
+.param cpar=5p variant=0
+.include benches/driver_common.inc
+
+VVHV vhv_src 0 {vhv}
+Ven en_src 0 PWL(0 0 2u 0 2.005u {vdd} 260u {vdd} 260.005u 0)
+Vact act_src 0 PWL(0 0 20u 0 20.005u {vdd} 250u {vdd} 250.005u 0)
+
+* timer ends about 200 us after the release, then PD_N falls and the bias stops
+.save i(VVHV) i(VVDD) v(out) v(guard) v(vdds)
+.control
+tran 0.1u 800u 0 0.5u
+let supply_current = -(i(VVHV) + i(VVDD))
+meas tran sleep_a avg supply_current from=700u to=800u
+meas tran out_v find v(out) at=800u
+meas tran guard_v find v(guard) at=800u
+let current_na = sleep_a * 1e9
+echo "current_na = $&current_na"
+.endc
+.end

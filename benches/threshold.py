@@ -1,0 +1,70 @@
+"""Threshold in fF after the trim search and at mid-scale, behind 0.5 pF and 5 pF of routing."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from scripts import driverdeck, measure, trim  # noqa: E402
+
+ROUTINGS_PF = (0.5, 5.0)
+STEPS_FF = (0.0, 100.0)
+CONFIRM_FF = 6.0          # confirming runs this far either side of the threshold
+VHV = 10.0
+
+
+def reading(workdir, vdd, code, cpar_pf, step_ff):
+    case = driverdeck.Case(f"step_{cpar_pf:g}pF_{step_ff:.1f}fF", vhv=VHV, variant=1,
+                           cpar_pf=cpar_pf, code=code, step_ff=step_ff)
+    waves = driverdeck.run(case, workdir)
+    t = waves["time"]
+    vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
+    vth = measure.value_at_edge(t, waves["v(xdut.vth)"], waves["v(stb)"], vdd / 2)
+    bit = measure.logic_level(waves["v(diag)"][-1], vdd)
+    return vint, vth, bit
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def simulate(code, sweep):
+        case = driverdeck.Case(f"trim_{code}_{int(sweep)}", vhv=trim.TRIM_VHV, variant=0,
+                               cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP)
+        return driverdeck.run(case, workdir)
+
+    result = trim.search(simulate, vdd, driverdeck.T_ACT, driverdeck.SWEEP_SLOT)
+    code = result["code"]
+    print(f"trim code {code}", file=sys.stderr)
+
+    for cpar_pf in ROUTINGS_PF:
+        readings = [reading(workdir, vdd, code, cpar_pf, step) for step in STEPS_FF]
+        vints = [r[0] for r in readings]
+        vth = readings[0][1]
+        trimmed = measure.threshold_ff(STEPS_FF, vints, vth)
+        untrimmed = measure.threshold_ff(STEPS_FF, vints, result["table"][32])
+
+        # the comparator must agree with the linear reading on both sides
+        for sign, expected in ((-1, 0), (1, 1)):
+            step = max(trimmed + sign * CONFIRM_FF, 0.0)
+            if step == 0.0 and expected == 0:
+                continue
+            _, _, bit = reading(workdir, vdd, code, cpar_pf, step)
+            if bit != expected:
+                raise measure.MeasureError(
+                    f"{cpar_pf:g} pF: bit {bit} at {step:.1f} fF, threshold read {trimmed:.1f} fF")
+
+        print(f"{cpar_pf:g} pF: trimmed {trimmed:.2f} fF, mid-scale {untrimmed:.2f} fF",
+              file=sys.stderr)
+        print(f"trimmed_ff = {trimmed:.3f}")
+        print(f"untrimmed_ff = {untrimmed:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (driverdeck.SimulationError, measure.MeasureError, trim.TrimError, KeyError,
+            OSError) as error:
+        print(f"threshold bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,23 @@
+mintrip timing: wake-up to armed, actuation to a valid diagnosis
+.include spice/mintrip_analog.spice
+.include benches/mintrip_seq_cosim.inc
+.param cpar=5p variant=0
+.include benches/driver_common.inc
+
+VVHV vhv_src 0 {vhv}
+Ven en_src 0 PWL(0 0 2u 0 2.005u {vdd})
+Vact act_src 0 PWL(0 0 20u 0 20.005u {vdd})
+
+.save v(en) v(act) v(armed) v(valid)
+.control
+tran 0.1u 245u 0 0.2u
+meas tran t_en when v(en)=0.8 rise=1
+meas tran t_armed when v(armed)=0.8 rise=1
+meas tran t_act when v(act)=0.8 rise=1
+meas tran t_valid when v(valid)=0.8 rise=1
+let armed_us = (t_armed - t_en) * 1e6
+let valid_us = (t_valid - t_act) * 1e6
+echo "armed_us = $&armed_us"
+echo "valid_us = $&valid_us"
+.endc
+.end
