@@ -23,7 +23,7 @@ signoff: all
 	signoff run signoff/mintrip.toml
 
 demo: all
-	$(PYTHON) scripts/demo.py
+	signoff sim signoff/mintrip.toml demo --corner tt
 
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
 
 * SUPPLIES
 RVHV vhv_src vhv 10
-VVDD vdd_src 0 {vdd}
 RVDD vdd_src vdd 1
 
 * HOST
-Vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+Vclk clk_pulse 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+Bclk clk_src 0 V = v(clk_pulse) * v(clk_gate) / {vdd}
 Rclk clk_src clk 1k
 Ren en_src en 1k
 Vrst rst_src 0 {vdd}

@@ -5,6 +5,8 @@ mintrip armed power with the output high
 .include benches/driver_common.inc
 
 VVHV vhv_src 0 {vhv}
+VVDD vdd_src 0 {vdd}
+Vclkgate clk_gate 0 {vdd}
 Ven en_src 0 PWL(0 0 2u 0 2.005u {vdd})
 Vact act_src 0 PWL(0 0 20u 0 20.005u {vdd})
 

@@ -5,6 +5,8 @@ mintrip power-down current after an actuation, a release and the release timer
 .include benches/driver_common.inc
 
 VVHV vhv_src 0 {vhv}
+VVDD vdd_src 0 {vdd}
+Vclkgate clk_gate 0 {vdd}
 Ven en_src 0 PWL(0 0 2u 0 2.005u {vdd} 260u {vdd} 260.005u 0)
 Vact act_src 0 PWL(0 0 20u 0 20.005u {vdd} 250u {vdd} 250.005u 0)
 

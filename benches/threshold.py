@@ -16,7 +16,7 @@ VHV = 10.0
 
 def reading(workdir, vdd, code, cpar_pf, step_ff):
     case = driverdeck.Case(f"step_{cpar_pf:g}pF_{step_ff:.1f}fF", vhv=VHV, variant=1,
-                           cpar_pf=cpar_pf, code=code, step_ff=step_ff)
+                           cpar_pf=cpar_pf, code=code, step_ff=step_ff, logic="pwl")
     waves = driverdeck.run(case, workdir)
     t = waves["time"]
     vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
@@ -31,7 +31,8 @@ def main():
 
     def simulate(code, sweep):
         case = driverdeck.Case(f"trim_{code}_{int(sweep)}", vhv=trim.TRIM_VHV, variant=0,
-                               cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP)
+                               cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP,
+                               logic="pwl")
         return driverdeck.run(case, workdir)
 
     result = trim.search(simulate, vdd, driverdeck.T_ACT, driverdeck.SWEEP_SLOT)

@@ -13,6 +13,8 @@ SEQ_IMAGE = ROOT / "build" / "seq" / "mintrip_seq.vvp"
 OSDI = ROOT / "build" / "osdi" / "actuator.osdi"
 
 T_EN = 1e-6            # en rises
+T_BLANK_COUNTS = 35    # the sequencer's counts, for decks that run without it
+T_STROBE_COUNTS = 215
 T_ACT = 15e-6          # act rises, once armed
 T_CYCLE = 222e-6       # act to valid, with two cycles to spare
 SWEEP_SLOT = 2e-6      # ladder sweep: one code each slot
@@ -40,10 +42,11 @@ class Case:
     extra: list = field(default_factory=list)
     saved: list = field(default_factory=lambda: list(SAVED))
     stop: float | None = None
+    logic: str = "cosim"             # cosim: the sequencer in Icarus; pwl: its counts as sources
 
     @property
     def t_act(self):
-        return T_ACT + (64 * SWEEP_SLOT if self.sweep else 0.0)
+        return T_ACT + (65 * SWEEP_SLOT if self.sweep else 0.0)
 
     @property
     def t_stop(self):
@@ -76,12 +79,48 @@ def trim_sources(case):
                 t0 = T_ACT + code * SWEEP_SLOT
                 points.append(f"{t0 + 5e-9:.9g} {level} {t0 + SWEEP_SLOT:.9g} {level}")
             level = "{vdd}" if (case.code >> bit) & 1 else "0"
-            points.append(f"{case.t_act - SWEEP_SLOT + 5e-9:.9g} {level}")
+            points.append(f"{T_ACT + 64 * SWEEP_SLOT + 5e-9:.9g} {level}")
             lines.append(f"V{name} {name}_src 0 PWL({' '.join(points)})")
         else:
             level = "{vdd}" if (case.code >> bit) & 1 else "0"
             lines.append(f"V{name} {name}_src 0 {level}")
         lines.append(f"R{name} {name}_src {name} 1k")
+    return lines
+
+
+def pwl_sequence(case):
+    """The sequencer's outputs at its counts, as sources with standard-cell edges."""
+    drv = case.t_act + 2.5e-6
+    blank = drv + T_BLANK_COUNTS * 1e-6
+    strobe = drv + T_STROBE_COUNTS * 1e-6
+    keep_on = T_EN + 6e-6
+
+    def step(*times):
+        points = ["0 0"]
+        level = 0
+        for t in times:
+            points.append(f"{t:.9g} {'{vdd}' if level else 0}")
+            level = 1 - level
+            points.append(f"{t + 2e-9:.9g} {'{vdd}' if level else 0}")
+        return f"PWL({' '.join(points)})"
+
+    never = []
+    waves = {
+        "rel": step(drv - 1e-6) if not case.cal else step(*never),
+        "drv": step(drv) if not case.cal else step(*never),
+        "keep": step(keep_on, blank),
+        "run": step(blank),
+        "arm": step(drv) if case.cal else step(*never),
+        "refon": step(blank + 1e-6) if case.cal else step(*never),
+        "stb": step(strobe, strobe + 1e-6),
+        "byp": step(*never),
+    }
+    lines = []
+    for name, wave in waves.items():
+        lines += [f"V{name} {name}_src 0 {wave}", f"R{name} {name}_src {name} 2k"]
+    for name in ["d5", "d4", "d3", "d2", "d1", "d0"]:
+        lines.append(f"V{name}_link t{name[1]} {name} 0")
+    lines += ["Rvdds_load vdds 0 900k", "Cvdds_load vdds 0 20p"]
     return lines
 
 
@@ -92,7 +131,7 @@ def deck(case, netlist):
         header(case.vhv, case.temp),
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'mintrip_analog.spice'}",
-        f".include {ROOT / 'benches' / 'mintrip_seq_cosim.inc'}",
+        (ROOT / "benches" / "mintrip_seq_cosim.inc").read_text().replace("$ROOT", str(ROOT)),
         "",
         "* SUPPLIES",
         "VVHV vhv_src 0 " + case.source("vhv", "{vhv}"),
@@ -101,7 +140,8 @@ def deck(case, netlist):
         "RVDD vdd_src vdd 1",
         "",
         "* HOST",
-        "Vclk clk_src 0 " + case.source("clk", "PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)"),
+        "Vclk clk_src 0 " + case.source(
+            "clk", "PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)" if case.logic == "cosim" else "0"),
         "Rclk clk_src clk 1k",
         "Ven en_src 0 " + case.source("en", f"PWL(0 0 {T_EN:.9g} 0 {T_EN + 5e-9:.9g} {{vdd}})"),
         "Ren en_src en 1k",
@@ -114,8 +154,9 @@ def deck(case, netlist):
         *trim_sources(case),
         "",
         "* SEQUENCER AND DRIVER",
-        "Xseq clk rst_n por_n en act cal t5 t4 t3 t2 t1 t0 comp hv_ok guard vdds",
-        "+ drv rel keep run arm refon stb d5 d4 d3 d2 d1 d0 byp armed diag valid mintrip_seq",
+        *(["Xseq clk rst_n por_n en act cal t5 t4 t3 t2 t1 t0 comp hv_ok guard vdds",
+            "+ drv rel keep run arm refon stb d5 d4 d3 d2 d1 d0 byp armed diag valid mintrip_seq"]
+          if case.logic == "cosim" else pwl_sequence(case)),
         "Xdut vhv vdd 0 out en drv rel keep run arm refon stb byp d5 d4 d3 d2 d1 d0",
         "+ comp hv_ok guard por_n vdds mintrip_analog",
         "",
@@ -135,12 +176,14 @@ def deck(case, netlist):
             "Rstep step_top 0 1e12",
         ]
     lines += case.extra
-    saved = " ".join(case.saved)
+    saved = " ".join(case.saved if case.logic == "cosim" else
+                     [v for v in case.saved if v not in ("v(valid)", "v(diag)", "v(armed)")] +
+                     ["v(comp)"])
     lines += [
         "",
         f".save {saved}" if saved != "all" else "",
         ".control",
-        f"tran 0.1u {case.t_stop:.9g} 0 0.2u",
+        f"tran 0.1u {case.t_stop:.9g} 0 0.5u",
         "set filetype=binary",
         f"write {case.name}.raw {saved}",
         ".endc",
@@ -165,9 +208,11 @@ def run(case, workdir, timeout=900):
                             text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (workdir / f"{case.name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?i)\berror\b|aborted|too small", log):
+    if result.returncode != 0 or re.search(r"(?i)\berror\b|aborted|too small|unable to open", log):
         raise SimulationError(f"{case.name}: ngspice failed, see {case.name}.log")
     waves = rawfile.read(raw)
+    if case.logic == "pwl":
+        waves["v(diag)"] = waves["v(comp)"]
     if waves["time"][-1] < 0.999 * case.t_stop:
         raise SimulationError(f"{case.name}: the run stopped at {waves['time'][-1]:g} s")
     return waves
