@@ -124,7 +124,6 @@ module mintrip_seq #(
                     else begin
                         state   <= S_RUN;
                         drv_q   <= ~cal_mode;
-                        ref_arm <= cal_mode;
                         cnt     <= CW'(1);
                     end
                 end
@@ -143,6 +142,7 @@ module mintrip_seq #(
                         if (cnt == CW'(T_BLANK)) begin
                             keep    <= 1'b0;
                             int_run <= 1'b1;
+                            ref_arm <= cal_mode;    // late, so GIDL cannot precharge the reference
                         end
                         if (cal_mode && cnt == CW'(T_BLANK + 1))
                             ref_on <= 1'b1;     // only once the integrator runs (R7)

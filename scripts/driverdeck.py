@@ -110,7 +110,7 @@ def pwl_sequence(case):
         "drv": step(drv) if not case.cal else step(*never),
         "keep": step(keep_on, blank),
         "run": step(blank),
-        "arm": step(drv) if case.cal else step(*never),
+        "arm": step(blank) if case.cal else step(*never),
         "refon": step(blank + 1e-6) if case.cal else step(*never),
         "stb": step(strobe, strobe + 1e-6),
         "byp": step(*never),
