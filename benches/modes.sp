@@ -26,9 +26,9 @@ meas tran guard_end when v(guard)=0.8 fall=1
 meas tran diag_v find v(diag) at=849u
 meas tran valid_v find v(valid) at=849u
 let guard_after_release_us = (guard_end - 260u) * 1e6
-let stale_outputs = (stale_drv_v > 0.2) + (stale_byp_v > 0.2) + (stale_rel_v > 0.2)
-let early_act_taken = early_drv_v > 0.2
-let rewake_diag = (diag_v > 1.2) * (valid_v > 1.2)
+let stale_outputs = (stale_drv_v gt 0.2) + (stale_byp_v gt 0.2) + (stale_rel_v gt 0.2)
+let early_act_taken = early_drv_v gt 0.2
+let rewake_diag = (diag_v gt 1.2) * (valid_v gt 1.2)
 echo "out_asleep_v = $&out_asleep_v"
 echo "stale_outputs = $&stale_outputs"
 echo "early_act_taken = $&early_act_taken"

@@ -19,7 +19,7 @@ meas tran por_rise when v(por_n)=0.8 rise=1
 meas tran por_release_vdd_v find v(vdd) at=por_rise
 meas tran int_stopped_clock_v max v(xdut.int) from=150u to=500u
 meas tran out_start_v find v(out) at=160u
-meas tran out_end_v find v(out) at=500u
+meas tran out_end_v find v(out) at=499u
 let out_drift_v = abs(out_end_v - out_start_v)
 echo "por_release_vdd_v = $&por_release_vdd_v"
 echo "int_stopped_clock_v = $&int_stopped_clock_v"
