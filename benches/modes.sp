@@ -1,4 +1,5 @@
 mintrip modes: sleep with the clock stopped and MB on, quick re-wake, act too early
+.option method=gear
 .include spice/mintrip_analog.spice
 .include benches/mintrip_seq_cosim.inc
 .param cpar=5p variant=0

@@ -1,4 +1,5 @@
 mintrip modes: VDD ramped with en high, and the clock stopped while integrating
+.option method=gear
 .include spice/mintrip_analog.spice
 .include benches/mintrip_seq_cosim.inc
 .param cpar=5p variant=0

@@ -1,4 +1,5 @@
 mintrip power-down current after an actuation, a release and the release timer
+.option method=gear
 .include spice/mintrip_analog.spice
 .include benches/mintrip_seq_cosim.inc
 .param cpar=5p variant=0

@@ -1,4 +1,5 @@
 mintrip timing: wake-up to armed, actuation to a valid diagnosis
+.option method=gear
 .include spice/mintrip_analog.spice
 .include benches/mintrip_seq_cosim.inc
 .param cpar=5p variant=0
