@@ -16,7 +16,8 @@ ROUTINGS_PF = (0.5, 5.0)
 def trimmed_code(workdir, vdd):
     def simulate(code, sweep):
         case = driverdeck.Case(f"trim_{code}_{int(sweep)}", vhv=trim.TRIM_VHV, variant=0,
-                               cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP)
+                               cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP,
+                               logic="pwl")
         return driverdeck.run(case, workdir)
 
     return trim.search(simulate, vdd, driverdeck.T_ACT, driverdeck.SWEEP_SLOT)

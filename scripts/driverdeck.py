@@ -16,6 +16,7 @@ T_EN = 1e-6            # en rises
 T_BLANK_COUNTS = 35    # the sequencer's counts, for decks that run without it
 T_STROBE_COUNTS = 215
 T_ACT = 15e-6          # act rises, once armed
+T_ACT_CAL = 400e-6     # cal: the keeper alone brings SN down from VHV after a wake, at about 4 mV/us
 T_CYCLE = 222e-6       # act to valid, with two cycles to spare
 SWEEP_SLOT = 2e-6      # ladder sweep: one code each slot
 SAVED = ["v(xdut.int)", "v(xdut.vth)", "v(xdut.sn)", "v(out)", "v(stb)", "v(valid)", "v(diag)",
@@ -46,7 +47,7 @@ class Case:
 
     @property
     def t_act(self):
-        return T_ACT + (65 * SWEEP_SLOT if self.sweep else 0.0)
+        return T_ACT_CAL if self.cal else T_ACT
 
     @property
     def t_stop(self):
