@@ -40,6 +40,7 @@ VRS rss 0 PWL(0 1.8 45u 1.8 45.005u 0)
 
 .model act_work actuator variant=0
 .model act_up actuator variant=1
+.model act_down actuator variant=2
 
 * ACTUATION CASES
 XW05 vhv vdd gps mns kps rss snw05 outw05 cpw05 intw05 rig cp=0.5p
@@ -50,6 +51,10 @@ NW05 cpw05 0 act_work
 NW50 cpw50 0 act_work
 NU05 cpu05 0 act_up
 NU50 cpu50 0 act_up
+XD05 vhv vdd gps mns kps rss snd05 outd05 cpd05 intd05 rig cp=0.5p
+XD50 vhv vdd gps mns kps rss snd50 outd50 cpd50 intd50 rig cp=5p
+ND05 cpd05 0 act_down
+ND50 cpd50 0 act_down
 
 * LOAD STEPS
 * switch on and 5 pF behind 1 Mohm throughout; the load steps up at 20 us and back at 120 us
@@ -63,35 +68,37 @@ IL1 ld1 0 PWL(0 0 20u 0 20.01u 10n 120u 10n 120.01u 0)
 IL2 ld2 0 PWL(0 0 20u 0 20.01u 1u 120u 1u 120.01u 0)
 IL3 ld3 0 PWL(0 0 20u 0 20.01u 10u 120u 10u 120.01u 0)
 
-.save v(snw05) v(snw50) v(snu05) v(snu50) v(intw05) v(intw50) v(intu05) v(intu50)
+.save v(xw05.vr) v(xw50.vr) v(snw05) v(snw50) v(snu05) v(snu50) v(snd05) v(snd50) v(intw05) v(intw50) v(intu05) v(intu50)
 .save v(snl1) v(snl2) v(snl3)
 
 .control
 tran 20n 226u 0 250n
 
-* SN over the window
-meas tran w05_hi max v(snw05) from=45u to=225u
-meas tran w05_lo min v(snw05) from=45u to=225u
-meas tran w50_hi max v(snw50) from=45u to=225u
-meas tran w50_lo min v(snw50) from=45u to=225u
-meas tran u05_hi max v(snu05) from=45u to=225u
-meas tran u05_lo min v(snu05) from=45u to=225u
-meas tran u50_hi max v(snu50) from=45u to=225u
-meas tran u50_lo min v(snu50) from=45u to=225u
+* SN OVER THE WINDOW
+* A stuck switch passes (Cpar + Cact) x dSN through M1, so SN must hold still from the end of blanking to the strobe.
+foreach c u05 u50 d05 d50
+  meas tran sn_hi max v(sn$c) from=45u to=225u
+  meas tran sn_lo min v(sn$c) from=45u to=225u
+  let sn_err_mv = 1000*(sn_hi - sn_lo)
+  echo "sn_err_mv = $&sn_err_mv"
+end
+
+* working switch: SN back at VR by the strobe
+meas tran vr_w05 find v(xw05.vr) at=225u
+meas tran sn_w05 find v(snw05) at=225u
+let sn_return_mv = 1000*abs(sn_w05 - vr_w05)
+echo "sn_return_mv = $&sn_return_mv"
+meas tran vr_w50 find v(xw50.vr) at=225u
+meas tran sn_w50 find v(snw50) at=225u
+let sn_return_mv = 1000*abs(sn_w50 - vr_w50)
+echo "sn_return_mv = $&sn_return_mv"
+
 meas tran u50_sag min v(snu50) from=10u to=45u
 meas tran u50_idle find v(snu50) at=9u
-let sn_err_mv = 1000*(w05_hi - w05_lo)
-echo "sn_err_mv = $&sn_err_mv"
-let sn_err_mv = 1000*(w50_hi - w50_lo)
-echo "sn_err_mv = $&sn_err_mv"
-let sn_err_mv = 1000*(u05_hi - u05_lo)
-echo "sn_err_mv = $&sn_err_mv"
-let sn_err_mv = 1000*(u50_hi - u50_lo)
-echo "sn_err_mv = $&sn_err_mv"
 let sn_sag_mv = 1000*(u50_idle - u50_sag)
 echo "sn_sag_mv = $&sn_sag_mv"
 
-* INT at the strobe
+* INT AT THE STROBE
 meas tran iw05 find v(intw05) at=225u
 meas tran iw50 find v(intw50) at=225u
 meas tran iu05 find v(intu05) at=225u
@@ -112,7 +119,8 @@ if (iw50 - iu50) < (iw05 - iu05)
 end
 echo "margin_mv = $&margin_mv"
 
-* load steps: time from each edge until SN stays within 2 mV of its settled value
+* LOAD STEPS
+* time from each edge until SN stays within 2 mV of its settled value
 foreach k 1 2 3
   meas tran up_end find v(snl$k) at=118u
   meas tran dn_end find v(snl$k) at=225u

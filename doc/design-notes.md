@@ -19,3 +19,30 @@ Failures met while building the driver, each with its cause and the fix that wen
   files that a command bench writes, so Icarus could not open the sequencer's image and ngspice
   went on without logic. The command benches inline the co-simulation wrapper with the path
   filled in, and a run whose log says "unable to open" fails.
+
+## Sense node settling (design review R16)
+
+The sense loop holds SN at VR while M1 sources the actuation current, and it must leave SN within
+2 mV of its final value by the end of blanking, and move it less than 2 mV over the window, for a
+stuck switch behind 0.5 pF and 5 pF. Each attempt below was run in the `sense` bench at tt, 10.0 V.
+Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 pF.
+
+- **Attempt 1, adaptive tail and Miller capacitor.** The landed cut sagged 0.36 V and rang with
+  5 pF behind 1 Mohm. A 200 fF capacitor from G to SN, a 30 nA tail floor and a tail of 1/40 of
+  M1's current brought the recovery from the 9 uA step down to about 1 us, and the stuck reading
+  at 5 pF to 38 mV of INT above 0.5 pF (the budget is 54 mV), but SN still moved 17 and 39 mV. The
+  cause is that gm1 spans 0.25 to 39 uS from 10 nA to 10 uA, and SN has no sink, so excess charge
+  stays on SN until the load takes it.
+- **Attempt 2, boosted keeper and a kick on G.** A keeper of 30 to 100 nA while KEEP is high
+  settled blanking to 0.3 mV, but the charge that the G-to-SN capacitor dumps onto SN when G moves
+  lifted SN by up to 350 mV. Returning the compensation to VHV through 100 kohm gave 11.8 and
+  15.7 mV at best, and then SN collapsed at a 10 uA load step, because the Miller path had been
+  what pulled G down fast. That version was not kept.
+- **The output cascode's operating point** latched with its gate at VHV, because the cascode's GIDL
+  at 10 V gate-drain outweighed M2's few nA. A diode from the cascode gate into M2's drain, with
+  its well on VHV, and a cascode split in two devices removed the latch. With the diode's well on
+  the gate instead, its well diode drained M2's current and INT read 0.
+- **Cal mode.** With MP off, SN is held by the 4 nA keeper alone. After a wake it starts near VHV
+  and comes down at about 4 mV/us, and in the whole driver it then wandered between 9.1 and 9.8 V,
+  so the reference read 0.04 V of INT instead of about 0.33 V and every trim search ended at
+  code 0. The trim runs now wait 400 us after the wake, which is not enough while SN wanders.
