@@ -12,7 +12,7 @@ XLSC VHV VSS BYP GB mintrip_lshift
 
 * DRIVE AND SENSE
 XOUT VHV SN GP GB REL OUT VSS VDD mintrip_out
-XSENSE VHV SN INT VR NB NBC KEEP VSS mintrip_sense
+XSENSE VHV SN INT VR NB NBC KEEP VSS SN mintrip_sense
 XREF VHV SN GR ARM VSS VDD mintrip_ref
 
 * DECISION

@@ -45,4 +45,22 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
 - **Cal mode.** With MP off, SN is held by the 4 nA keeper alone. After a wake it starts near VHV
   and comes down at about 4 mV/us, and in the whole driver it then wandered between 9.1 and 9.8 V,
   so the reference read 0.04 V of INT instead of about 0.33 V and every trim search ended at
-  code 0. The trim runs now wait 400 us after the wake, which is not enough while SN wanders.
+  code 0.
+- **Attempt 3, compensation into a cascode source and a sink while KEEP is high.** The wandering
+  and the climb of SN through the window have one cause: the capacitor from G to SN becomes
+  positive feedback once gm1 is near zero (SN rises, the OTA raises G, and the capacitor lifts SN
+  further). The capacitor now returns SN into F, the source of a cascode PF under the OTA's
+  output, and a clamp keeps PF saturated when G rails. A sink that copies the OTA's imbalance pulls
+  SN down while KEEP is high and carries nothing at balance. SN now moves 10 to 28 mV over the
+  window (stuck switches), the cal reading is within 7% at tt, the trim search works, and the SN
+  loop is stable at every load, with 38 deg at 10 nA behind 0.5 pF. This version is the one in
+  the project. The 2 mV budget is still missed: about 10 mV comes from the keeper stopping at the
+  window start (G needs about 5 us to cut M1 off), and the rest from F moving with PF's current.
+- **Wake at 8.0 V.** A wake leaves SN near VHV, and a sink of three units took longer than the
+  14 us to act to bring it down, so MP shared SN's charge with a 0.5 pF load, SN stayed above VR
+  and the working switch read 0.30 V at 8.0 V. Twelve sink units bring it down in time.
+- **Sleep operating point.** PF blocks the OTA load's path to G, so in a DC operating point of
+  sleep G sits at 8.2 V and the block draws 0.73 uA at ff_hot. After an actuation and a sleep the
+  transient sleep bench reads 161 nA for the whole driver at ff_hot, inside the limit. A long PMOS
+  diode from VHV to G fixed the operating point but cost the stuck reading (58 mV) and the cal
+  settling, so it was not kept.
