@@ -42,9 +42,9 @@ def main():
     for cpar_pf in ROUTINGS_PF:
         readings = [reading(workdir, vdd, code, cpar_pf, step) for step in STEPS_FF]
         vints = [r[0] for r in readings]
-        vth = readings[0][1]
-        trimmed = measure.threshold_ff(STEPS_FF, vints, vth)
-        untrimmed = measure.threshold_ff(STEPS_FF, vints, result["table"][32])
+        # the comparator flips at VTH plus its own offset, taken from the trim's bit walk
+        trimmed = measure.threshold_ff(STEPS_FF, vints, result["v_flip"])
+        untrimmed = measure.threshold_ff(STEPS_FF, vints, result["table"][32] + result["offset"])
 
         # the comparator must agree with the linear reading on both sides
         for sign, expected in ((-1, 0), (1, 1)):

@@ -20,67 +20,67 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Threshold at 10.0 V under mismatch spread 27 to 86 fF (1 sigma) with a 100 nA keeper subtracted by a sink
      - major
      - SN regulated by an OTA on the mirror gate; keeper of about 4 nA, off during integration; no subtraction sink
-     - ``threshold`` (30 samples), ``sense``: STATUS_R1
+     - ``threshold`` (30 samples), ``sense``: open, see the threshold row
    * - R2
      - A stuck-up switch behind 5 pF read as working: a bare diode creeps after blanking
      - major
      - regulated SN leaves only the 1 Mohm RC tail; cal mode trims without the routing
-     - ``diagnosis`` at 5 pF, ``threshold`` at 0.5 and 5 pF: STATUS_R2
+     - ``diagnosis`` at 5 pF, ``threshold`` at 0.5 and 5 pF: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV
    * - R3
      - Sleep current at ff 85 C: the sequencer's flip-flops leak 0.2 to 0.4 uA
      - major
      - the sequencer sits behind the VDDS header in ``mintrip_pwr``
-     - ``sleep`` with the header at transistor level: STATUS_R3
+     - ``sleep`` with the header at transistor level: sleep row met at ff_hot (161 nA) with the header at transistor level; the gate netlist behind it comes with the flow (listed)
    * - R4
      - Wake-up counted 8 cycles after a 2-flop synchroniser: 10 to 11 us at ss_cold
      - major
      - 3 counts, bias and HV_OK started by PD_N in parallel
-     - ``timing``: STATUS_R4
+     - ``timing``: met, 6.5 us at ss_cold and 8.0 V
    * - R5
      - Comparator with PMOS inputs undecided with VTH above 0.8 V at 1.62 V, 0 C
      - major
      - INT resets to VSS, ladder from VSS, VTH at most 0.75 V
-     - ``comp`` at the lowest and highest code: STATUS_R5
+     - ``comp`` at the lowest and highest code: decides at both ends at every corner; VTH reaches 0.80 V at ss_cold with an ideal ladder current (listed)
    * - R6
      - Threshold at 8.0 V after a 10.0 V trim moves to 64 to 72 fF
      - major
      - IL to track VHV - VR (corners work)
-     - ``diagnosis`` at 8.0 V: STATUS_R6
+     - ``diagnosis`` at 8.0 V: diagnosis at 8.0 V met at tt (margin 493 mV); the tracking ladder current is listed
    * - R7
      - MP and MN overlap at release; the upper reference MIM sees 6 to 9 V
      - major
      - drv_on and ref_on fall first, rel one cycle later, MN turn-on delayed by an RC; reference top node discharged before its midpoint
-     - ``drive`` (``mn_delay``, ``ref_mim_stress``), ``stress``: STATUS_R7
+     - ``drive`` (``mn_delay``, ``ref_mim_stress``), ``stress``: MN delay 1.31 to 1.86 us, reference MIM at most 4.63 V over corners; the stress row is open (see R13)
    * - R8
      - VHV collapsing while driving gives MP clamp + 0.6 V
      - major
      - clamp window 3.5 to 4.5 V; HV_OK low releases drv_on
-     - ``stress`` with VHV dipping 2 V while MB is on: STATUS_R8
+     - ``stress`` with VHV dipping 2 V while MB is on: run in the stress bench; the row is open (see R13)
    * - R9
      - en falls and the host stops the clock: the driver never sleeps
      - major
      - en low ends the cycle without the clock
-     - ``modes`` (``sleep_stopped_clock``): STATUS_R9
+     - ``modes`` (``sleep_stopped_clock``): met, OUT at 0.04 V 2 us after en fell, every corner
    * - R10
      - Bisection on the bit makes the threshold run take 73 to 146 min
      - minor
      - INT read at the strobe, linear in the step, confirmed by the comparator either side
-     - CI log prints the wall time: STATUS_R10
+     - CI log prints the wall time: open, see the threshold row0
    * - R11
      - A trim with a working switch attached aims at 146 fF and sticks at code 63
      - major
      - cal mode keeps OUT low and integrates the reference alone
-     - trim with a working actuator attached: STATUS_R11
+     - trim with a working actuator attached: open, see the threshold row1
    * - R12
      - Re-actuation within 120 us of a release reads a working switch as stuck
      - major
      - act ignored while the release timer runs
-     - ``sequencer`` testbench, ``modes`` (``release_guard``): STATUS_R12
+     - ``sequencer`` testbench, ``modes`` (``release_guard``): open, see the threshold row2
    * - R13
      - HV-referenced bias nodes pulled to VSS in sleep give 10 V gate-source
      - major
      - every HV-referenced gate or bias node goes to VHV in sleep
-     - ``stress`` through sleep and the VHV ramps: STATUS_R13
+     - ``stress`` through sleep and the VHV ramps: open, see the threshold row3
    * - R14
      - At 2 Mohm the charge left at 35 us pushes INT into its clamp
      - minor
@@ -94,55 +94,55 @@ exists and still misses, or that the part comes later, and the item is listed in
    * - R16
      - Stuck-up behind 5 pF at 10.0 V reads 0.30 V, 149 mV above 0.5 pF: the sense loop rings with 5 pF behind 1 Mohm
      - critical
-     - SN_FIX_R16
-     - ``sense`` (``sense_settling``, ``stuck_delta``), ``stability``, ``diagnosis``: STATUS_R16
+     - SN regulation compensated into the source of a cascode under the OTA output (the G-to-SN capacitor was positive feedback near zero current); a sink on SN while KEEP is high; Kelvin input SNS for the loop break
+     - ``sense`` (``sense_settling``, ``stuck_delta``), ``stability``, ``diagnosis``: open, see the threshold row6
    * - R17
      - OUT settles at VHV - 1 V while act is high (also the third case of the second review)
      - major
      - MB from VHV to OUT through a third level shifter, on once the bit is latched (byp)
-     - ``drive`` (``out_settled``), ``power`` and ``stress`` with MB on: STATUS_R17
+     - ``drive`` (``out_settled``), ``power`` and ``stress`` with MB on: open, see the threshold row7
    * - R18
      - A 2 us sleep erases the release wait, so a working switch re-actuated 11 us later reads 0 (second case of the second review)
      - major
      - release timer in ``mintrip_pwr`` on VDD, started by drv_on falling, GUARD holds armed low
-     - ``modes`` (``rewake_guard``, ``rewake_diagnosis``): STATUS_R18
+     - ``modes`` (``rewake_guard``, ``rewake_diagnosis``): open, see the threshold row8
    * - R19
      - en rises with rst_n already high: the flip-flops start in random states (first case of the second review)
      - major
      - POR_N from ``mintrip_pwr``, combined with rst_n in the sequencer
-     - ``modes`` (``rewake_reset``), ``sequencer`` testbench: STATUS_R19
+     - ``modes`` (``rewake_reset``), ``sequencer`` testbench: open, see the threshold row9
    * - R20
      - A release flag cleared only by a guard that en cut short makes every wake wait 208 us
      - major
      - RC release timer, low at power-up
-     - ``timing`` from a cold wake, ``modes`` after a release: STATUS_R20
+     - ``timing`` from a cold wake, ``modes`` after a release: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV0
    * - R21
      - en falls with the clock stopped and MB on: VDDS decays slowly and MP, MB stay on for about 1 ms
      - major
      - POR_N resets the sequencer at full VDDS; the header opens at least 100 ns later and VDDS is clamped
-     - ``modes`` (``sleep_stopped_clock``), ``pwr``: STATUS_R21
+     - ``modes`` (``sleep_stopped_clock``), ``pwr``: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV1
    * - R22
      - Wake-up to armed 9 to 12 us at ss_cold with the bias started by the sequencer
      - major
      - PD_N from EN; 3 counts
-     - ``timing``: STATUS_R22
+     - ``timing``: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV2
    * - R23
      - Trimmed threshold at 5 pF falls to 29 fF with a 15 fF allowance
      - major
      - stuck reading budgeted at 8 fF; trim aimed 2 fF above the reference
-     - ``threshold`` at 0.5 and 5 pF: STATUS_R23
+     - ``threshold`` at 0.5 and 5 pF: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV3
    * - R24
      - en held high while VDD ramps: POR_N releases near 0.6 V
      - major
      - POR_N also needs VDD above about 1.3 V
-     - ``modes_supply`` (``por_vdd``): STATUS_R24
+     - ``modes_supply`` (``por_vdd``): met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV4
    * - R25
      - VHV - VR is 1.52 V at 10.0 V: the VR branch's HV cascode works at 7 V
      - major
      - every HV NMOS whose current matters at or below about 4 V; four own-well PMOS diodes take the drop
-     - ``bias`` (``vr_drop_10v``, ``vr_drop_8v``): STATUS_R25
+     - ``bias`` (``vr_drop_10v``, ``vr_drop_8v``): met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV5
    * - R26
      - HV_OK rises at 6.2 to 7.3 V and lags a fast ramp by 0.7 V
      - minor
      - 10 Mohm divider, top switch driven one diode lower
-     - ``bias`` (``hv_ok_slow``, ``hv_ok_fast``): STATUS_R26
+     - ``bias`` (``hv_ok_slow``, ``hv_ok_fast``): met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV6

@@ -4,7 +4,7 @@ import numpy as np
 
 CODES = 64
 REFERENCE_FF = 50.0
-AIM_FF = 2.0        # one-sided stuck reading at 5 pF (design review R23)
+AIM_FF = 2.0        # starting guess above the reference (design review R23)
 TRIM_VHV = 10.0
 TRIM_TEMP = 27.0
 
@@ -39,12 +39,6 @@ def nearest_code(vint_reference, table):
     return code
 
 
-def confirm(vint, vth, bit, offset=0.003):
-    """The comparator's bit must agree with the readings unless they lie within its offset."""
-    if abs(vint - vth) > offset and bit != int(vint > vth):
-        raise TrimError(f"comparator said {bit} with INT {vint:.4f} V against VTH {vth:.4f} V")
-
-
 def bits(code):
     """trim[5:0], MSB first."""
     if not 0 <= code < CODES:
@@ -52,11 +46,13 @@ def bits(code):
     return [(code >> k) & 1 for k in range(5, -1, -1)]
 
 
-def search(simulate, vdd, sweep_start, sweep_slot):
-    """Sweep the ladder and integrate the reference in cal mode, pick the code, confirm it.
+def search(simulate, vdd, sweep_start, sweep_slot, max_steps=8):
+    """Sweep the ladder and integrate the reference in cal mode, then walk the code by the
+    comparator's bit to the lowest code that reads the reference as 0.
 
     simulate(code, sweep) runs one cal-mode actuation at TRIM_VHV and TRIM_TEMP and returns its
-    waveforms: time, v(xdut.int), v(xdut.vth), v(stb), v(diag).
+    waveforms: time, v(xdut.int), v(xdut.vth), v(stb), v(diag). The INT reading only picks the
+    starting code; the comparator's own offset then moves the result by a code or two.
     """
     from scripts import measure
 
@@ -66,12 +62,24 @@ def search(simulate, vdd, sweep_start, sweep_slot):
     vint_reference = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
     code = nearest_code(vint_reference, table)
 
-    waves = simulate(code, False)
-    t = waves["time"]
-    vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
-    vth = measure.value_at_edge(t, waves["v(xdut.vth)"], waves["v(stb)"], vdd / 2)
-    if abs(vint - vint_reference) > 0.003:
-        raise TrimError(f"reference reads {vint:.4f} V, {vint_reference:.4f} V in the sweep run")
-    bit = measure.logic_level(waves["v(diag)"][-1], vdd)
-    confirm(vint, vth, bit)
-    return {"code": code, "vint_reference": vint_reference, "vth": vth, "table": table}
+    bits_seen = {}
+    for _ in range(max_steps):
+        waves = simulate(code, False)
+        t = waves["time"]
+        vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
+        if abs(vint - vint_reference) > 0.003:
+            raise TrimError(f"reference reads {vint:.4f} V, {vint_reference:.4f} V in the sweep run")
+        bits_seen[code] = measure.logic_level(waves["v(diag)"][-1], vdd)
+        if bits_seen[code] == 0 and bits_seen.get(code - 1) == 1:
+            break
+        code += -1 if bits_seen[code] == 0 else 1
+        if code in (0, CODES - 1):
+            raise TrimError(f"trim ran out of range at code {code}")
+    else:
+        raise TrimError(f"no bit change found in {max_steps} cal runs")
+
+    # the comparator flips somewhere between the two codes' VTH, shifted by its offset
+    step = table[code] - table[code - 1]
+    v_flip = vint_reference + step / 2
+    return {"code": code, "vint_reference": vint_reference, "table": table,
+            "v_flip": v_flip, "offset": v_flip - table[code], "step": step}

@@ -24,19 +24,25 @@ def waveforms(vint_at_strobe, vth_of_code, sweep, code, diag):
             "v(diag)": np.full_like(t, VDD * diag)}
 
 
-def fake(vint, diag=None, ladder=LADDER):
+def fake(vint, diag=None, ladder=LADDER, offset=0.0):
     def simulate(code, sweep):
-        bit = int(vint > ladder[code]) if diag is None else diag
+        bit = int(vint > ladder[code] + offset) if diag is None else diag
         return waveforms(vint, lambda k: ladder[k], sweep, code, bit)
     return simulate
 
 
-def test_picks_the_code_nearest_two_femtofarads_above_the_reference():
+def test_picks_the_lowest_code_that_reads_the_reference_as_zero():
     vint_reference = 0.3375              # 50 fF x 9 V x 1.5 / 2 pF
     result = trim.search(fake(vint_reference), VDD, START, SLOT)
-    target = vint_reference * 52 / 50
-    assert result["code"] == int(np.argmin(np.abs(LADDER - target)))
-    assert result["code"] == 25
+    assert result["code"] == 24          # VTH 0.340 V, the first above 0.3375 V
+    assert result["v_flip"] == pytest.approx(0.3375 + 0.005, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset,code", [(0.02, 22), (-0.02, 26)])
+def test_comparator_offset_moves_the_code_either_way(offset, code):
+    result = trim.search(fake(0.3375, offset=offset), VDD, START, SLOT)
+    assert result["code"] == code
+    assert result["offset"] == pytest.approx(offset, abs=0.0051)
 
 
 @pytest.mark.parametrize("vint", [0.05, 0.90])
@@ -45,8 +51,8 @@ def test_end_of_range_is_a_failure(vint):
         trim.search(fake(vint), VDD, START, SLOT)
 
 
-def test_comparator_disagreeing_with_the_readings_fails():
-    with pytest.raises(trim.TrimError, match="comparator"):
+def test_a_comparator_stuck_at_one_fails():
+    with pytest.raises(trim.TrimError):
         trim.search(fake(0.3375, diag=1), VDD, START, SLOT)
 
 

@@ -46,7 +46,14 @@ make demo    # one actuation of each actuator variant at typical, diagnosed and 
 make test    # pytest, then signoff run signoff/mintrip.toml (what CI runs)
 ```
 
-`make demo` writes `build/demo/demo_int.png`. The project needs the sign-off command `signoff`
+`make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it at
+tt, 10.0 V, behind 1 Mohm and 5 pF: the working switch reads 0.688 V of INT, the stuck-up and
+stuck-down ones 0.056 and 0.061 V, against VTH at trim code 25.
+
+![INT of the three actuator variants](doc/demo_int.png)
+
+The scripts need numpy, pytest and matplotlib. The fits are numpy's, so scipy, named in the
+specification, is not used. The project needs the sign-off command `signoff`
 on the path, besides ngspice, OpenVAF, Icarus Verilog, Python 3 with the packages in
 `requirements.txt`, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
