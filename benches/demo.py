@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import diagnosis  # noqa: E402
-from scripts import driverdeck, measure, trim  # noqa: E402
+from scripts import driverdeck, measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PLOT = ROOT / "build" / "demo" / "demo_int.png"
@@ -22,7 +22,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vhv = float(os.environ["SIGNOFF_VHV"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    code = diagnosis.trimmed_code(workdir, vdd)["code"]
+    code = driverdeck.trimmed(workdir, vdd)["code"]
     print(f"trim_code = {code}")
 
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
@@ -51,9 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (driverdeck.SimulationError, measure.MeasureError, trim.TrimError, KeyError,
-            OSError) as error:
-        print(f"demo failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    driverdeck.bench_main(main, "demo")

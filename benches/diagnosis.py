@@ -6,21 +6,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scripts import driverdeck, measure, trim  # noqa: E402
+from scripts import driverdeck, measure  # noqa: E402
 
 VARIANTS = {0: "working", 1: "stuck_up", 2: "stuck_down"}
 EXPECTED = {0: 1, 1: 0, 2: 0}
 ROUTINGS_PF = (0.5, 5.0)
-
-
-def trimmed_code(workdir, vdd):
-    def simulate(code, sweep):
-        case = driverdeck.Case(f"trim_{code}_{int(sweep)}", vhv=trim.TRIM_VHV, variant=0,
-                               cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP,
-                               logic="pwl")
-        return driverdeck.run(case, workdir)
-
-    return trim.search(simulate, vdd, driverdeck.T_ACT, driverdeck.SWEEP_SLOT)
 
 
 def diagnose(workdir, vhv, vdd, code, variant, cpar_pf):
@@ -41,7 +31,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vhv = float(os.environ["SIGNOFF_VHV"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    result = trimmed_code(workdir, vdd)
+    result = driverdeck.trimmed(workdir, vdd)
     print(f"trim code {result['code']}, reference {result['vint_reference']:.4f} V",
           file=sys.stderr)
 
@@ -57,9 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (driverdeck.SimulationError, measure.MeasureError, trim.TrimError, KeyError,
-            OSError) as error:
-        print(f"diagnosis bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    driverdeck.bench_main(main, "diagnosis")

@@ -60,9 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (driverdeck.SimulationError, measure.MeasureError, netlist.NetlistError, KeyError,
-            OSError) as error:
-        print(f"stress bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    driverdeck.bench_main(main, "stress")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scripts import driverdeck, measure, trim  # noqa: E402
+from scripts import driverdeck, measure  # noqa: E402
 
 ROUTINGS_PF = (0.5, 5.0)
 STEPS_FF = (0.0, 100.0)
@@ -29,13 +29,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    def simulate(code, sweep):
-        case = driverdeck.Case(f"trim_{code}_{int(sweep)}", vhv=trim.TRIM_VHV, variant=0,
-                               cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP,
-                               logic="pwl")
-        return driverdeck.run(case, workdir)
-
-    result = trim.search(simulate, vdd, driverdeck.T_ACT, driverdeck.SWEEP_SLOT)
+    result = driverdeck.trimmed(workdir, vdd)
     code = result["code"]
     print(f"trim code {code}", file=sys.stderr)
 
@@ -63,9 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (driverdeck.SimulationError, measure.MeasureError, trim.TrimError, KeyError,
-            OSError) as error:
-        print(f"threshold bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    driverdeck.bench_main(main, "threshold")

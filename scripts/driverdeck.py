@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -220,3 +221,27 @@ def run(case, workdir, timeout=900):
     if waves["time"][-1] < 0.999 * case.t_stop:
         raise SimulationError(f"{case.name}: the run stopped at {waves['time'][-1]:g} s")
     return waves
+
+
+def trimmed(workdir, vdd, variant=0):
+    """Production trim of one die: cal mode at 10.0 V and 27 C, the sequencer's counts as sources."""
+    from scripts import trim
+
+    def simulate(code, sweep):
+        case = Case(f"trim_v{variant}_{code}_{int(sweep)}", vhv=trim.TRIM_VHV, variant=variant,
+                    cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP, logic="pwl")
+        return run(case, workdir)
+
+    return trim.search(simulate, vdd, T_ACT, SWEEP_SLOT)
+
+
+def bench_main(main, name):
+    """Runs a command bench; a failed simulation, measure or trim exits non-zero."""
+    from scripts import measure, netlist, trim
+
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, trim.TrimError, netlist.NetlistError,
+            KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
