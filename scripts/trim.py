@@ -46,13 +46,13 @@ def bits(code):
     return [(code >> k) & 1 for k in range(5, -1, -1)]
 
 
-def search(simulate, vdd, sweep_start, sweep_slot, max_steps=8):
-    """Sweep the ladder and integrate the reference in cal mode, then walk the code by the
-    comparator's bit to the lowest code that reads the reference as 0.
+def search(simulate, vdd, sweep_start, sweep_slot):
+    """Sweep the ladder and integrate the reference in cal mode, then search the code by the
+    comparator's bit for the lowest code that reads the reference as 0.
 
     simulate(code, sweep) runs one cal-mode actuation at TRIM_VHV and TRIM_TEMP and returns its
     waveforms: time, v(xdut.int), v(xdut.vth), v(stb), v(diag). The INT reading only picks the
-    starting code; the comparator's own offset then moves the result by a code or two.
+    starting code; the comparator's own offset under mismatch can move the result by ten codes.
     """
     from scripts import measure
 
@@ -62,21 +62,40 @@ def search(simulate, vdd, sweep_start, sweep_slot, max_steps=8):
     vint_reference = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
     code = nearest_code(vint_reference, table)
 
-    bits_seen = {}
-    for _ in range(max_steps):
-        waves = simulate(code, False)
-        t = waves["time"]
-        vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
-        if abs(vint - vint_reference) > 0.003:
-            raise TrimError(f"reference reads {vint:.4f} V, {vint_reference:.4f} V in the sweep run")
-        bits_seen[code] = measure.logic_level(waves["v(diag)"][-1], vdd)
-        if bits_seen[code] == 0 and bits_seen.get(code - 1) == 1:
+    seen = {}
+
+    def bit(code):
+        if code not in seen:
+            waves = simulate(code, False)
+            t = waves["time"]
+            vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
+            if abs(vint - vint_reference) > 0.003:
+                raise TrimError(f"reference reads {vint:.4f} V, {vint_reference:.4f} V in the sweep")
+            seen[code] = measure.logic_level(waves["v(diag)"][-1], vdd)
+        return seen[code]
+
+    # gallop away from the estimate until the bit changes, then bisect: a code reads the
+    # reference as 1 below the threshold and as 0 above it
+    first = bit(code)
+    direction = -1 if first == 0 else 1
+    near, step = code, 1
+    while True:
+        far = min(max(near + direction * step, 1), CODES - 2)
+        if bit(far) != first:
             break
-        code += -1 if bits_seen[code] == 0 else 1
-        if code in (0, CODES - 1):
-            raise TrimError(f"trim ran out of range at code {code}")
-    else:
-        raise TrimError(f"no bit change found in {max_steps} cal runs")
+        if far in (1, CODES - 2):
+            raise TrimError(f"trim ran out of range at code {far}")
+        near, step = far, step * 2
+    low, high = sorted((near, far))
+    if bit(low) != 1 or bit(high) != 0:
+        raise TrimError("the comparator's bit falls as the code falls")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if bit(middle) == 1:
+            low = middle
+        else:
+            high = middle
+    code = high
 
     # the comparator flips somewhere between the two codes' VTH, shifted by its offset
     step = table[code] - table[code - 1]

@@ -38,7 +38,7 @@ def test_picks_the_lowest_code_that_reads_the_reference_as_zero():
     assert result["v_flip"] == pytest.approx(0.3375 + 0.005, abs=1e-4)
 
 
-@pytest.mark.parametrize("offset,code", [(0.02, 22), (-0.02, 26)])
+@pytest.mark.parametrize("offset,code", [(0.02, 22), (-0.02, 26), (-0.1, 34), (0.1, 14)])
 def test_comparator_offset_moves_the_code_either_way(offset, code):
     result = trim.search(fake(0.3375, offset=offset), VDD, START, SLOT)
     assert result["code"] == code
