@@ -20,7 +20,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Threshold at 10.0 V under mismatch spread 27 to 86 fF (1 sigma) with a 100 nA keeper subtracted by a sink
      - major
      - SN regulated by an OTA on the mirror gate; keeper of about 4 nA, off during integration; no subtraction sink
-     - ``threshold`` (30 samples), ``sense``: open, see the threshold row
+     - ``threshold`` (30 samples), ``sense``: open; the samples that trimmed read 44.9 to 54.2 fF, but a few ran out of trim range because the comparator's offset under mismatch reached about 100 mV (listed)
    * - R2
      - A stuck-up switch behind 5 pF read as working: a bare diode creeps after blanking
      - major
