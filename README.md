@@ -105,8 +105,8 @@ make demo    # one actuation of each actuator variant at typical, diagnosed and 
 make test    # pytest, then signoff run signoff/mintrip.toml (what CI runs)
 ```
 
-`make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it at
-tt, 10.0 V, behind 1 Mohm and 5 pF: the working switch reads 0.688 V of INT, the stuck-up and
+`make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it on
+commit 5801c4e at tt, 10.0 V, behind 1 Mohm and 5 pF: the working switch reads 0.688 V of INT, the stuck-up and
 stuck-down ones 0.056 and 0.061 V, against VTH at trim code 25.
 
 ![INT of the three actuator variants](doc/demo_int.png)

@@ -19,6 +19,11 @@ Failures met while building the driver, each with its cause and the fix that wen
   files that a command bench writes, so Icarus could not open the sequencer's image and ngspice
   went on without logic. The command benches inline the co-simulation wrapper with the path
   filled in, and a run whose log says "unable to open" fails.
+- **Trim by the integrator reading alone.** The first trim search took the code whose ladder
+  voltage lay nearest the reference's INT and then asked the comparator to agree. Under mismatch
+  the comparator disagreed by 10 to 100 mV, so 23 of 30 samples failed. The search now starts from
+  that code, gallops away until the comparator's bit changes and bisects, so the comparator's own
+  offset is trimmed out with the rest. A few samples still run out of range at code 1.
 
 ## Sense node settling (design review R16)
 
