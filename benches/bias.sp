@@ -53,10 +53,16 @@ let nb_ua = i(VL1)*1e6
 echo "vhv_minus_vr_10v = $&vhv_minus_vr_10v"
 echo "il_ua = $&il_ua"
 echo "nb_ua = $&nb_ua"
+set il10 = "$&il_ua"
+set vr10 = "$&v(vr)"
 alter VHVS dc=8
 op
 let vhv_minus_vr_8v = v(vhv) - v(vr)
 echo "vhv_minus_vr_8v = $&vhv_minus_vr_8v"
+* IL should scale with the actuation voltage VR, 7/9 from 10 V to 8 V
+let il_8v_over_10v = i(VLD)*1e6 / $il10
+let il_tracking_pct = 100*(il_8v_over_10v / (v(vr) / $vr10) - 1)
+echo "il_tracking_pct = $&il_tracking_pct"
 
 * IG ACROSS THE TIMER RANGE
 alter VHVS dc=10

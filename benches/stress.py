@@ -46,6 +46,7 @@ def main():
     waves = driverdeck.run(case, workdir, timeout=1800)
 
     worst, where, when = 0.0, "", 0.0
+    over = []
     for name, terminals in devices:
         gate = waves.get(f"v({terminals['g']})", None) if terminals["g"] != "0" else 0.0
         source = waves.get(f"v({terminals['s']})", None) if terminals["s"] != "0" else 0.0
@@ -53,9 +54,13 @@ def main():
             raise measure.MeasureError(f"{name}: a terminal's waveform is missing")
         vgs = np.abs(np.asarray(gate) - np.asarray(source)) * np.ones_like(waves["time"])
         k = int(np.argmax(vgs))
+        if vgs[k] > 5.0:
+            over.append((float(vgs[k]), name, float(waves["time"][k])))
         if vgs[k] > worst:
             worst, where, when = float(vgs[k]), name, float(waves["time"][k])
     print(f"{len(devices)} devices, worst {where} at {when * 1e6:.1f} us", file=sys.stderr)
+    for vgs, name, t in sorted(over, reverse=True):
+        print(f"  {name}: {vgs:.2f} V at {t * 1e6:.1f} us", file=sys.stderr)
     print(f"vgs_max_v = {worst:.4f}")
 
 

@@ -1,4 +1,4 @@
-.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL IG HV_OK RBM_L=149.5 RDT_L=914 RDB_L=902 RDH_L=81
+.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL IG HV_OK RBM_L=149.5 RDT_L=914 RDB_L=902 RDH_L=81 RZ_L=443 RIL_L=1040
 
 * POWER-DOWN CONTROL
 * L = 0.5 keeps this always-on pair's leakage low at ff 85 C
@@ -43,15 +43,65 @@ XPD2  NG PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XPD3  NB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XPD4  NBC PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
+* CTAT CURRENT
+* The PNP's Vbe is copied onto RZ by a follower whose Vgs is cancelled by a diode of the same
+* density stacked on the PNP, so no loop is needed. RZ and the other res_high_po cancel in every
+* ratio below, which leaves Vbe, falling about 0.3 %/K, against the beta multiplier's rising PTAT.
+XCB1  CB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+XCFD  CB CB QE VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XQ1   VSS VSS QE sky130_fd_pr__pnp_05v5_W3p40L3p40
+* three units of the diode: about 1.5 uA at the diode's density
+XCFA  CP CB RZ VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XCFB  CP CB RZ VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XCFC  CP CB RZ VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XRZ   RZ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=RZ_L
+XCD0  CP CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6
+XPD5  CP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XPD6  CB PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+
+* FLAT CURRENT, VR SINK GATE NZ
+* 0.5 uA PTAT plus 1.5 uA CTAT, the mix at which VHV - VR is the same at 0 C and 85 C
+XZP1  NZ PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+XZC1  NZ CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6
+XMZA  NZ NZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMZB  NZ NZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD7  NZ PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+
+* FLAT CURRENT, RELEASE TIMER GATE NT
+* CTAT alone: it offsets the narrow IG sinks' own rise with temperature and the MIM corner
+XTC1  NT CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6
+* three MN1 units at 1.5 uA: the density that the IG sinks were sized against
+XMTA  NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMTB  NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMTC  NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XPD8  NT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+
 * LADDER CURRENT IL
-XIL1  IL PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
-XIL2  IL PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+* (VHV - 0.5 V) / RIL: the threshold scales with the actuation voltage VR = VHV - 1 V within 2 %
+* from 8 to 10 V, and RIL cancels the ladder's corner and temperature. Ten segments, 1 uA at 10 V.
+XRL01 VHV RL1 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL02 RL1 RL2 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL03 RL2 RL3 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL04 RL3 RL4 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL05 RL4 RL5 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL06 RL5 RL6 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL07 RL6 RL7 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL08 RL7 RL8 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL09 RL8 RL9 VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+XRL10 RL9 RLB VSS sky130_fd_pr__res_high_po w=0.35 l=RIL_L
+* 5 V switch: it holds VHV off the 1.8 V diode in sleep, with no current through it then
+XILS  RLB PD_N NI VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+XNI1  NI NI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XNI2  PI NI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XPD9  NI PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XPI   PI PI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+XIL1  IL PI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * RELEASE TIMER SINK IG
 * W/L of MN1 / 170 in three series devices: 5 nA, since the narrow channel carries more than its ratio
-XIG1  IG NG IG1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12
-XIG2  IG1 NG IG2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12
-XIG3  IG2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12
+XIG1  IG NT IG1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=11
+XIG2  IG1 NT IG2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=11
+XIG3  IG2 NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=11
 
 * NB
 XNF1  NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
@@ -66,7 +116,7 @@ XMNC  NBC NBC NCS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
 XMNS  NCS NCS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 
 * VR
-* 2.0 uA through RVR1 gives VR = VHV - 1.0 V; RVR2 gives VR2 = VHV - 2.0 V for the divider's switch
+* 2.0 uA of flat current through RVR1 gives VR = VHV - 1.0 V; RVR2 gives VR2 = VHV - 2.0 V for the divider's switch
 XRV1A VHV RV1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XRV1B RV1 VR VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XRV2A VR RV2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
@@ -81,8 +131,8 @@ XVD3 VD3 VD3 VD2 VD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
 XVD4 VD4 VD4 VD3 VD3 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
 * cascode two units wide for 2 uA
 XVCA VD4 NBC VCS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-XVS1 VCS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVS2 VCS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVS1 VCS NZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVS2 VCS NZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HV_OK DIVIDER
 * the switch is off in sleep (VD1 at VHV), so every divider node sits at 0 V. Its gate is one diode
