@@ -2,9 +2,21 @@ PYTHON ?= python3
 OSDI   := build/osdi/actuator.osdi
 SEQ    := build/seq/mintrip_seq.vvp
 
-.PHONY: all test demo signoff clean
+.PHONY: all layout test demo signoff crossings clean
 
-all: $(OSDI) $(SEQ)
+LAYOUT_CELLS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: $(OSDI) $(SEQ) $(GDS)
+
+layout: $(GDS)
+
+# each drawn block from its Magic script
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@
 
 $(OSDI): models/actuator.va
 	mkdir -p $(@D)
@@ -15,8 +27,10 @@ $(SEQ): rtl/mintrip_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# each drawn block's own configuration first, then the whole driver
 test: all
 	$(PYTHON) -m pytest -q tests
+	for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/mintrip.toml
 
 signoff: all
@@ -24,6 +38,16 @@ signoff: all
 
 demo: all
 	signoff sim signoff/mintrip.toml demo --corner tt
+
+# each block's shortest bench at the crossing corners, outside CI; doc/corners.md shows the result
+CROSSING_BENCHES := bias drive sense chain comp pwr startup
+CROSSING_CORNERS := ss_cold,ff_hot_lowsup,ss_passives_low,ff_passives_high
+crossings: all
+	mkdir -p build/crossings
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
+		--out build/crossings/run 2>&1 | tee build/crossings/crossings.log
+	$(PYTHON) scripts/crossings_table.py build/crossings/run/spec/values.csv build/crossings/crossings.log \
+		> build/crossings/table.md
 
 clean:
 	rm -rf build

@@ -138,6 +138,13 @@ XVS2 VCS NZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * the switch is off in sleep (VD1 at VHV), so every divider node sits at 0 V. Its gate is one diode
 * below VR2 because the VR branch is starved below about 7 V, where VR2 alone gave it too little drive.
 XDTS  DT VD1 VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+* At the wake the sink pulls the diode chain down before RVR can follow, and VD1 fell 6.7 V below
+* VHV. Four own-well PMOS diodes clamp XDTS's gate-source near 4.5 V and pass pA at the 3 V of
+* normal operation.
+XGC1  GC1 GC1 VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+XGC2  GC2 GC2 GC1 GC1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+XGC3  GC3 GC3 GC2 GC2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+XGC4  VD1 VD1 GC3 GC3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 * 9.1 Mohm in ten segments to model its distributed capacitance: 1 uA at 10 V. A 33 Mohm string
 * lagged a 0.1 V/us ramp by 0.7 V.
 XD01  DT  D1 VSS sky130_fd_pr__res_high_po w=0.35 l=RDT_L

@@ -69,3 +69,25 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
   transient sleep bench reads 161 nA for the whole driver at ff_hot, inside the limit. A long PMOS
   diode from VHV to G fixed the operating point but cost the stuck reading (58 mV) and the cal
   settling, so it was not kept.
+
+## Bias over corners (design review R6, R15, R25)
+
+- **VR moved with temperature.** Every output of the beta multiplier is PTAT, and VHV - VR is the
+  VR current times a res_high_po like the multiplier's own, so the resistor cancels and the
+  temperature does not: 0.89 V at ss_cold and 1.24 V at ff_hot against 0.9 to 1.1 V. At ff_hot
+  and 8.0 V the starved VR branch also let SN climb about 0.5 V through the window, and two stuck
+  switches read as working (margin 207 mV). The VR sinks now take 0.5 uA of PTAT current and
+  1.5 uA of a CTAT current, the Vbe of a substrate PNP copied onto a res_high_po by a follower
+  whose Vgs is cancelled by a diode of the same density stacked on the PNP. There is no new loop
+  and no start-up of its own. VHV - VR is now 0.96 to 0.99 V over the three corners, and the
+  diagnosis at ff_hot and 8.0 V reads a margin of 548 mV.
+- **The threshold did not follow VHV.** VTH was a fixed ladder voltage while the signal scales
+  with the actuation voltage VR, so a 10 V trim read 64 fF at 8 V (R6), and a PTAT ladder current
+  moved it with temperature (R15). IL is now (VHV - 0.5 V) through ten res_high_po segments into a
+  1.8 V diode, behind a 5 V switch that holds VHV off the diode in sleep, then mirrored to the
+  ladder. The ladder and this resistor cancel each other's corner and temperature, and IL at
+  8.0 V is 2.7 to 2.9% above VR's own ratio at every corner.
+- **The release timer ran long at ss_cold.** Its sink came from the PTAT multiplier while the
+  MIM corner moves the timer's capacitor the same way as the cold, which gave 295 us at ss_cold.
+  IG now copies the CTAT current alone, which offsets the narrow IG devices' own rise with
+  temperature; the timer reads 250 us at ss_cold.
