@@ -2,7 +2,7 @@ PYTHON ?= python3
 OSDI   := build/osdi/actuator.osdi
 SEQ    := build/seq/mintrip_seq.vvp
 
-.PHONY: all layout test demo signoff crossings clean
+.PHONY: all layout layout-png test demo signoff crossings clean
 
 LAYOUT_CELLS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
@@ -26,6 +26,13 @@ $(OSDI): models/actuator.va
 $(SEQ): rtl/mintrip_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the layout pictures in doc/, through KLayout's Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: $(GDS)
+	for cell in $(LAYOUT_CELLS); do \
+		$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # each drawn block's own configuration first, then the whole driver
 test: all

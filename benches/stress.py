@@ -37,7 +37,7 @@ def main():
     devices = netlist.hv_devices(subckts, "mintrip_analog", "xdut", TOP_NODES)
     if not devices:
         raise netlist.NetlistError("no 5 V device found")
-    nodes = sorted({n for _, terminals in devices for n in (terminals["g"], terminals["s"])
+    nodes = sorted({n for _, terminals in devices for n in (terminals[k] for k in "dgs")
                     if n != "0"})
 
     case = driverdeck.Case("stress", vhv=vhv, variant=0, cpar_pf=5.0, code=32,
@@ -47,12 +47,16 @@ def main():
 
     worst, where, when = 0.0, "", 0.0
     over = []
+
+    def wave(node):
+        return np.asarray(waves[f"v({node})"]) if node != "0" else np.zeros_like(waves["time"])
+
     for name, terminals in devices:
-        gate = waves.get(f"v({terminals['g']})", None) if terminals["g"] != "0" else 0.0
-        source = waves.get(f"v({terminals['s']})", None) if terminals["s"] != "0" else 0.0
-        if gate is None or source is None:
+        if any(terminals[k] != "0" and f"v({terminals[k]})" not in waves for k in "dgs"):
             raise measure.MeasureError(f"{name}: a terminal's waveform is missing")
-        vgs = np.abs(np.asarray(gate) - np.asarray(source)) * np.ones_like(waves["time"])
+        gate, drain, source = (wave(terminals[k]) for k in "gds")
+        # an extracted netlist may name a device's source and drain the other way round
+        vgs = measure.gate_source_v(terminals["type"], gate, drain, source)
         k = int(np.argmax(vgs))
         if vgs[k] > 5.0:
             over.append((float(vgs[k]), name, float(waves["time"][k])))

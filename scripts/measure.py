@@ -76,3 +76,14 @@ def threshold_ff(steps_ff, vints, vth):
     if slope <= 0:
         raise MeasureError(f"integrator reading does not rise with the step (slope {slope:g})")
     return float((vth - offset) / slope)
+
+
+def gate_source_v(kind, gate, drain, source):
+    """|Vgs| against the diffusion that acts as the source: the lower for an NMOS, the higher for a
+    PMOS, whichever the netlist calls the source."""
+    gate, drain, source = (np.asarray(x, dtype=float) for x in (gate, drain, source))
+    if kind == "n":
+        return np.abs(gate - np.minimum(drain, source))
+    if kind == "p":
+        return np.abs(np.maximum(drain, source) - gate)
+    raise MeasureError(f"unknown transistor type {kind!r}")

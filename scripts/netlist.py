@@ -53,7 +53,9 @@ def hv_devices(subckts, top, instance, nodes):
         if model in HV_DEVICES:
             if len(resolved) != 4:
                 raise NetlistError(f"{instance}.{name}: a transistor needs four nodes")
-            found.append((f"{instance}.{name}", dict(zip("dgsb", resolved))))
+            terminals = dict(zip("dgsb", resolved))
+            terminals["type"] = "p" if "pfet" in model else "n"
+            found.append((f"{instance}.{name}", terminals))
         elif model in subckts:
             found += hv_devices(subckts, model, f"{instance}.{name}", resolved)
     return found

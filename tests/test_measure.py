@@ -81,3 +81,13 @@ def test_edge_missing_fails():
     t = np.linspace(0, 1, 11)
     with pytest.raises(measure.MeasureError):
         measure.value_at_edge(t, t, np.zeros_like(t), 0.9)
+
+
+def test_gate_source_takes_the_acting_source_whatever_the_names():
+    # an NMOS named with drain and source swapped, and a PMOS likewise
+    assert measure.gate_source_v("n", [5.0], [0.0], [9.0])[0] == pytest.approx(5.0)
+    assert measure.gate_source_v("n", [5.0], [9.0], [0.0])[0] == pytest.approx(5.0)
+    assert measure.gate_source_v("p", [4.0], [10.0], [1.0])[0] == pytest.approx(6.0)
+    assert measure.gate_source_v("p", [4.0], [1.0], [10.0])[0] == pytest.approx(6.0)
+    with pytest.raises(measure.MeasureError):
+        measure.gate_source_v("x", [0.0], [0.0], [0.0])

@@ -26,9 +26,11 @@ def cells(tmp_path):
 def test_finds_every_5v_device_with_its_hierarchical_nodes(cells):
     devices = dict(netlist.hv_devices(cells, "top", "xdut", ["vhv", "out"]))
     assert set(devices) == {"xdut.xl1.xp1", "xdut.xl1.xn1", "xdut.xl2.xp1", "xdut.xl2.xn1"}
-    assert devices["xdut.xl1.xp1"] == {"d": "out", "g": "xdut.xl1.g", "s": "vhv", "b": "vhv"}
+    assert devices["xdut.xl1.xp1"] == {"d": "out", "g": "xdut.xl1.g", "s": "vhv", "b": "vhv",
+                                       "type": "p"}
     assert devices["xdut.xl1.xn1"]["g"] == "xdut.mid"
-    assert devices["xdut.xl2.xn1"] == {"d": "xdut.xl2.g", "g": "0", "s": "0", "b": "0"}
+    assert devices["xdut.xl2.xn1"] == {"d": "xdut.xl2.g", "g": "0", "s": "0", "b": "0",
+                                       "type": "n"}
 
 
 def test_port_count_mismatch_fails(cells):
