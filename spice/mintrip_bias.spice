@@ -131,8 +131,13 @@ XVD3 VD3 VD3 VD2 VD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
 XVD4 VD4 VD4 VD3 VD3 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
 * cascode two units wide for 2 uA
 XVCA VD4 NBC VCS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-XVS1 VCS NZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVS2 VCS NZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The start-up kick sends a burst of tens of uA through every PMOS copy for about 50 ns. On the sink
+* gate it pulled the diode chain down and put 5.9 V on XDTS's gate-source, so the sinks see NZ
+* through a 0.4 us low-pass.
+XRZF NZ NZF VSS sky130_fd_pr__res_high_po w=0.35 l=500
+XCZF VSS NZF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
+XVS1 VCS NZF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVS2 VCS NZF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HV_OK DIVIDER
 * the switch is off in sleep (VD1 at VHV), so every divider node sits at 0 V. Its gate is one diode
