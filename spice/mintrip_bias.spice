@@ -57,7 +57,8 @@ XCFC  CP CB RZ VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XRZ   RZ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=RZ_L
 XCD0  CP CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6
 XPD5  CP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XPD6  CB PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+* CB goes low in sleep: held at VDD, the followers would pass VDD / RZ and feed the PNP
+XPD6  CB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * FLAT CURRENT, VR SINK GATE NZ
 * 0.5 uA PTAT plus 1.5 uA CTAT, the mix at which VHV - VR is the same at 0 C and 85 C

@@ -91,3 +91,15 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
   MIM corner moves the timer's capacitor the same way as the cold, which gave 295 us at ss_cold.
   IG now copies the CTAT current alone, which offsets the narrow IG devices' own rise with
   temperature; the timer reads 250 us at ss_cold.
+- **A start-up burst on the HV_OK switch.** The start-up kick pulls PG down hard for about 50 ns,
+  and every PMOS copy sends a burst of tens of uA. On the VR sinks' gate it pulled the diode chain
+  down before RVR could follow, and XDTS, the HV_OK divider's switch, saw 5.9 V of gate-source at
+  tt (6.7 V at ff_hot), where the vgs row allows 5.5 V. Four own-well PMOS diodes on its gate did
+  not hold a burst that large. The sinks now see NZ through a 0.4 us low-pass (0.45 Mohm and the
+  gate of a 10 x 10 um NMOS), and VHV - VD1 rises monotonically to its 3.0 V.
+- **Gate-source of an extracted device.** The stress bench took the netlist's source terminal,
+  and an extracted netlist names source and drain as the extractor finds them: the drawn output
+  cascode read 9.3 V from gate to its drain. The bench now takes the acting source, the lower
+  diffusion of an NMOS and the higher of a PMOS. The middle nodes of the series L = 20 sinks,
+  which the kit's quasi-static charge model lifts toward and above their drain when NB rises in
+  0.3 us, then act as drains: that excursion is a gate-drain one and no longer counts in the row.
