@@ -2,8 +2,21 @@ mintrip comparator at the lowest and highest trim code
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
-* 1 uA into four ladders through a PMOS mirror, as the bias delivers IL
-IREF pd 0 1u
+* IL as the bias makes it: (VHV - 0.5 V) through the same res_high_po string into a diode, then
+* through a PMOS mirror into four ladders, so VTH follows VHV and the resistor corner as in the driver
+VHVL vhvl 0 {vhv}
+XRL01 vhvl rl1 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL02 rl1 rl2 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL03 rl2 rl3 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL04 rl3 rl4 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL05 rl4 rl5 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL06 rl5 rl6 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL07 rl6 rl7 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL08 rl7 rl8 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL09 rl8 rl9 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XRL10 rl9 ril 0 sky130_fd_pr__res_high_po w=0.35 l=1070
+XNI1 ril ril 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
+XNI2 pd ril 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 XP0 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
 XP1 il1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
 XP2 il2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4

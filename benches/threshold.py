@@ -10,7 +10,8 @@ from scripts import driverdeck, measure  # noqa: E402
 
 ROUTINGS_PF = (0.5, 5.0)
 STEPS_FF = (0.0, 100.0)
-CONFIRM_FF = 6.0          # confirming runs this far either side of the threshold
+GALLOP_FF = 3.0
+RESOLUTION_FF = 1.5
 VHV = 10.0
 
 
@@ -36,21 +37,16 @@ def main():
     for cpar_pf in ROUTINGS_PF:
         readings = [reading(workdir, vdd, code, cpar_pf, step) for step in STEPS_FF]
         vints = [r[0] for r in readings]
-        # the comparator flips at VTH plus its own offset, taken from the trim's bit walk
-        trimmed = measure.threshold_ff(STEPS_FF, vints, result["v_flip"])
+        # the linear reading, with the comparator's offset from the trim's bit walk, starts the
+        # search; the figure is where the comparator's bit flips
+        estimate = measure.threshold_ff(STEPS_FF, vints, result["v_flip"])
+        trimmed = measure.flip_point(
+            lambda step: reading(workdir, vdd, code, cpar_pf, step)[2], estimate,
+            step=GALLOP_FF, resolution=RESOLUTION_FF)
         untrimmed = measure.threshold_ff(STEPS_FF, vints, result["table"][32] + result["offset"])
 
-        # the comparator must agree with the linear reading on both sides
-        for sign, expected in ((-1, 0), (1, 1)):
-            step = max(trimmed + sign * CONFIRM_FF, 0.0)
-            if step == 0.0 and expected == 0:
-                continue
-            _, _, bit = reading(workdir, vdd, code, cpar_pf, step)
-            if bit != expected:
-                raise measure.MeasureError(
-                    f"{cpar_pf:g} pF: bit {bit} at {step:.1f} fF, threshold read {trimmed:.1f} fF")
-
-        print(f"{cpar_pf:g} pF: trimmed {trimmed:.2f} fF, mid-scale {untrimmed:.2f} fF",
+        print(f"{cpar_pf:g} pF: linear {estimate:.2f} fF, bit flips at {trimmed:.2f} fF, "
+              f"mid-scale {untrimmed:.2f} fF",
               file=sys.stderr)
         print(f"trimmed_ff = {trimmed:.3f}")
         print(f"untrimmed_ff = {untrimmed:.3f}")

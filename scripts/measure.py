@@ -87,3 +87,32 @@ def gate_source_v(kind, gate, drain, source):
     if kind == "p":
         return np.abs(np.maximum(drain, source) - gate)
     raise MeasureError(f"unknown transistor type {kind!r}")
+
+
+def flip_point(bit_at, start, step=3.0, resolution=1.5, limit=10):
+    """Step at which bit_at(step) turns from 0 to 1: gallop from start until the bit changes, then
+    bisect to the resolution. The answer is the middle of the last bracket."""
+    low, high = None, None
+    x = max(start, 0.0)
+    for _ in range(limit):
+        if bit_at(x):
+            high = x
+            if low is not None:
+                break
+            if x == 0.0:
+                raise MeasureError("the bit is 1 with no step at all")
+            x = max(x - step, 0.0)
+        else:
+            low = x
+            if high is not None:
+                break
+            x += step
+    if low is None or high is None:
+        raise MeasureError(f"the bit did not change within {limit} steps of {start:.1f}")
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if bit_at(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)

@@ -1,4 +1,4 @@
-.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL IG HV_OK RBM_L=149.5 RDT_L=914 RDB_L=902 RDH_L=81 RZ_L=443 RIL_L=1040
+.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL IG HV_OK RBM_L=149.5 RDT_L=914 RDB_L=902 RDH_L=81 RZ_L=443 RIL_L=1070
 
 * POWER-DOWN CONTROL
 * L = 0.5 keeps this always-on pair's leakage low at ff 85 C

@@ -91,3 +91,24 @@ def test_gate_source_takes_the_acting_source_whatever_the_names():
     assert measure.gate_source_v("p", [4.0], [1.0], [10.0])[0] == pytest.approx(6.0)
     with pytest.raises(measure.MeasureError):
         measure.gate_source_v("x", [0.0], [0.0], [0.0])
+
+
+def test_flip_point_gallops_either_way_and_bisects():
+    for true in (7.3, 21.0, 49.9):
+        calls = []
+
+        def bit(step):
+            calls.append(step)
+            return step >= true
+
+        for start in (max(true - 20.0, 0.0), true - 8.0, true + 11.0):
+            found = measure.flip_point(bit, start, step=3.0, resolution=1.0)
+            assert abs(found - true) <= 0.5
+    assert len(calls) < 60
+
+
+def test_flip_point_fails_without_a_flip():
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(lambda step: False, 10.0, step=3.0, limit=5)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(lambda step: True, 0.0)

@@ -22,18 +22,18 @@ bias: beta multiplier, VR, NB, NBC, IL, IG, HV_OK    pwr: PD_N, POR_N, VDDS head
 seq (SystemVerilog on VDDS, 1 MHz): en act cal trim[5:0] ──► armed diag valid
 ```
 
-| block | file | job |
-|---|---|---|
-| sense | `spice/mintrip_sense.spice` | regulates SN at VR and mirrors its current into INT |
-| out | `spice/mintrip_out.spice` | MP from SN, MB from VHV, MN pull-down with a clock-free delay |
-| lshift | `spice/mintrip_lshift.spice` | resistor-regulated gate drive, clamped 3.5 to 4.5 V below VHV |
-| ref | `spice/mintrip_ref.spice` | 50 fF reference switched onto SN in cal mode |
-| integ | `spice/mintrip_integ.spice` | 2 pF MIM integrator with a dummy-compensated reset and a clamp |
-| dac | `spice/mintrip_dac.spice` | 64-tap res_high_po ladder fed by IL |
-| comp | `spice/mintrip_comp.spice` | StrongARM comparator with PMOS inputs and an SR latch |
-| bias | `spice/mintrip_bias.spice` | beta multiplier with start-up and power-down |
-| pwr | `spice/mintrip_pwr.spice` | always-on control, sequencer supply header, release timer |
-| seq | `rtl/mintrip_seq.sv` | wake-up, blanking, window, strobe and release sequence |
+| block | file | job | drawn |
+|---|---|---|---|
+| sense | `spice/mintrip_sense.spice` | regulates SN at VR and mirrors its current into INT | `layout/mintrip_sense.tcl` |
+| out | `spice/mintrip_out.spice` | MP from SN, MB from VHV, MN pull-down with a clock-free delay | |
+| lshift | `spice/mintrip_lshift.spice` | resistor-regulated gate drive, clamped 3.5 to 4.5 V below VHV | |
+| ref | `spice/mintrip_ref.spice` | 50 fF reference switched onto SN in cal mode | |
+| integ | `spice/mintrip_integ.spice` | 2 pF MIM integrator with a dummy-compensated reset and a clamp | `layout/mintrip_integ.tcl` |
+| dac | `spice/mintrip_dac.spice` | 64-tap res_high_po ladder fed by IL, which follows VHV | `layout/mintrip_dac.tcl` |
+| comp | `spice/mintrip_comp.spice` | preamplifier and StrongARM latch with PMOS inputs, SR latch | `layout/mintrip_comp.tcl` |
+| bias | `spice/mintrip_bias.spice` | beta multiplier with start-up and power-down, flat VR current from a PNP | |
+| pwr | `spice/mintrip_pwr.spice` | always-on control, sequencer supply header, release timer | |
+| seq | `rtl/mintrip_seq.sv` | wake-up, blanking, window, strobe and release sequence | |
 
 ## Results
 
@@ -98,12 +98,33 @@ From `signoff run signoff/mintrip.toml in .ci/run, 2026-12-22, commit 2ee9265`. 
 
 <!-- end of results -->
 
+## Layout
+
+The sense block, the integrator, the trim ladder and the comparator are drawn, each by a short
+Magic script in `layout/` from the kit's device generators; `make layout` writes their GDS under
+`build/layout/`. Each has a configuration of its own, `signoff/CELL.toml`, with DRC, LVS and one
+row simulated on its extracted netlist, and `signoff/mintrip.toml` simulates all four from their
+extracted netlists in every bench. The mirror's five units stand in one well between two dummies
+(dummy, M2A, M1A, M2B, M1B, M2C, dummy); the integrator's reset switch is two halves about INT with
+the dummy's halves outside them; the ladder's 73 units and four dummies run in one direction under
+the decoupling MIM. The comparator's input pair is common-centroid with dummies, and its latch is symmetric.
+
+The pictures are `make layout-png` on the GDS of commit COMMIT_PNG.
+
+![sense block layout](doc/mintrip_sense_layout.png)
+![integrator layout](doc/mintrip_integ_layout.png)
+![trim ladder layout](doc/mintrip_dac_layout.png)
+![comparator layout](doc/mintrip_comp_layout.png)
+
 ## Use
 
 ```
 make demo    # one actuation of each actuator variant at typical, diagnosed and plotted
-make test    # pytest, then signoff run signoff/mintrip.toml (what CI runs)
+make test    # pytest, each drawn block's configuration, then signoff run signoff/mintrip.toml (what CI runs)
 ```
+
+Longer runs stay out of CI: `make crossings` runs each block's shortest bench at the crossing
+corners (results in `doc/corners.md`), and `make layout-png` redraws the layout pictures.
 
 `make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it on
 commit 5801c4e at tt, 10.0 V, behind 1 Mohm and 5 pF: the working switch reads 0.688 V of INT, the stuck-up and
@@ -113,7 +134,7 @@ stuck-down ones 0.056 and 0.061 V, against VTH at trim code 25.
 
 The scripts need numpy, pytest and matplotlib. The fits are numpy's, so scipy, named in the
 specification, is not used. The project needs the sign-off command `signoff`
-on the path, besides ngspice, OpenVAF, Icarus Verilog, Python 3 with the packages in
+on the path, besides ngspice, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Python 3 with the packages in
 `requirements.txt`, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, which `.ci/run` prints.
