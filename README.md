@@ -109,7 +109,7 @@ extracted netlists in every bench. The mirror's five units stand in one well bet
 the dummy's halves outside them; the ladder's 73 units and four dummies run in one direction under
 the decoupling MIM. The comparator's input pair is common-centroid with dummies, and its latch is symmetric.
 
-The pictures are `make layout-png` on the GDS of commit COMMIT_PNG.
+The pictures are `make layout-png` on the GDS of commit 6ca030c.
 
 ![sense block layout](doc/mintrip_sense_layout.png)
 ![integrator layout](doc/mintrip_integ_layout.png)
