@@ -103,3 +103,26 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
   diffusion of an NMOS and the higher of a PMOS. The middle nodes of the series L = 20 sinks,
   which the kit's quasi-static charge model lifts toward and above their drain when NB rises in
   0.3 us, then act as drains: that excursion is a gate-drain one and no longer counts in the row.
+
+## Comparator (design review R1, R5)
+
+- **Offset under mismatch ran the trim out of range.** The single StrongARM's lvt 6/0.5 pair alone
+  had 9 mV of offset (1 sigma, 19 mV with its latch), and its pair's source rose to VDD after each
+  decision, which kicked 10 to 40 mV into INT and VTH. A few threshold samples ran out of the
+  trim range or failed the trim's repeatability check. The comparator is now a resistively loaded
+  preamplifier (lvt 32/2 pair, about 2.8 uA at tt into 210 kohm, gain about 6) ahead of the
+  StrongARM, which evaluates on the falling edge of CLK after a whole strobe of settling. The
+  drawn block's offset over 30 samples at tt is 2.2 and 2.6 mV (1 sigma) at VTH = 0.10 and 0.75 V,
+  and 11 threshold samples, the first of a 30-sample run, trimmed to 50.4 to 51.8 fF at 0.5 pF.
+- **A latch fired by an internal delay.** One version fired 150 ns after CLK rose, and in the
+  driver decks ngspice (default reltol, 0.5 us maximum step) stepped over the firing and misread a
+  35 mV input in two of eight samples. A latch clocked by the CLK edge does not depend on the step.
+- **Q flipped after the strobe.** The reset lifted the losing O node for a moment and flipped the SR
+  latch. The output NANDs are gated with CLKB and the latch clock has a weak pull-up, so the SR
+  latch is closed before the reset acts.
+- **Leakage with CLK low.** A 0.84/0.15 PMOS leaks 37 nA at ff and 85 C; every PMOS that is off
+  while CLK is low has L = 0.35, and the comparator draws 7 nA with CLK low at ff_hot.
+- **The threshold bench's confirmation.** Its check that the comparator agrees with the linear
+  reading 6 fF either side failed once at 5 pF (the bit was still 0 at 49 fF where the linear
+  reading said 43 fF), so the threshold and drift benches now search the comparator's flip from
+  the linear reading, galloping by 3 fF and bisecting to 1.5 fF (1 fF in the drift bench).
