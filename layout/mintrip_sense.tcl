@@ -114,12 +114,16 @@ set rows {
         mos XPD pfet 2 4 1 {GC VHV} XC VHV
         gap 1.0
         mos XMA pfet 0.42 20 1 {AD VHV} G VHV
+        gap 1.0
+        mos XBD pfet 2 4 1 {BF VHV} BG VHV
+        mos XBP pfet 2 4 1 {F VHV} BG VHV
         gap 0.8  tap VHV 2 VHV
     }
     P3 {
         mos XMC1 pfet 5 1 3 {C2 D2 C2 D2} GC WD2  gap 0.8  tap D2 5 WD2  gap 3.8
         mos XMC2 pfet 5 1 3 {INT C2 INT C2} T2 WC2  gap 0.8  tap C2 5 WC2  gap 3.8
         mos XPF pfet 2 0.5 1 {G F} VR WF  gap 0.8  tap F 2 WF  gap 3.8
+        mos XBF pfet 2 0.5 1 {BG BF} VR WBF  gap 0.8  tap BF 2 WBF  gap 3.8
         mos XGL pfet 2 1 8 {T2 G T2 G T2 G T2 G T2} VR WG  gap 0.8  tap G 2 WG  gap 3.8
         mos XTD1 pfet 1 1 1 {T1 T} T1 WT  gap 0.8  tap T 1 WT  gap 3.8
         mos XTD2 pfet 1 1 1 {T2 T1} T2 WT1  gap 0.8  tap T1 1 WT1  gap 3.8
@@ -142,6 +146,8 @@ set rows {
         gap 0.8  tap VSS 2 {}  gap 0.8
         mos XTC nfet 2 1 1 {T2 TS} NBC {}
         mos XCC nfet 1 1 1 {T5 CS} NBC {}
+        mos XBDC nfet 1 1 1 {BG BS1} T {}
+        mos XBGC nfet 1 1 1 {G BS2} T {}
         gap 0.8  tap VSS 2 {}
     }
     N2 {
@@ -164,6 +170,11 @@ set rows {
         mos XKT nfet 0.42 1 1 {SN KS} T1 {}
         mos XK0 nfet 0.42 4 1 {KS K1} KEEP {}
         mos XK nfet 0.42 20 5 {K1 ~K2 ~K3 ~K4 ~K5 VSS} NB {}
+        gap 0.8  tap VSS 1 {}
+    }
+    N5 {
+        tap VSS 1 {}  gap 0.8
+        mos XBS nfet 0.42 20 2 {BS1 VSS BS2} NB {}
         gap 0.8  tap VSS 1 {}
     }
 }
@@ -446,7 +457,7 @@ proc mim {name top bottom size x ytop} {
     return [lindex $plate 2]
 }
 set plates {}
-set right [mim XCM F SN 20 $mimx -0.5]
+set right [mim XCM F SN 26 $mimx -0.5]
 set right [mim XCC2 GC VHV 22 [expr {$right + 3.0}] -0.5]
 
 # SPINES

@@ -59,7 +59,23 @@ XAT3 TS AD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 * CM returns SN into F, the low-impedance source of PF, and not into G. A Miller capacitor from G to
 * SN turns positive once M1 is nearly off: SN rises, the OTA raises G and the capacitor lifts SN
 * further, which is what left SN climbing through the window with a stuck switch.
-XCM F SN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCM F SN sky130_fd_pr__cap_mim_m3_1 w=26 l=26   ; 1.4 pF keeps the crossover low with M1 at a few nA
+
+* PF BIAS
+* BP sources about 20 nA into F and BGC takes the same current back from G, so PF carries more than
+* PB while the OTA's balance is unchanged. At PB's current alone, 1/gm of PF was comparable to the
+* impedance of CM near the crossover at light load. F then followed SN, and the compensation current
+* no longer reached G.
+* BF holds BD at PB's drain-source voltage, so that BP matches BGC and SN keeps its offset.
+* The cascodes sit on T because on T2 they saw 5 V of drain-source, and their impact-ionisation
+* current rose with G and loaded it.
+XBD BF BG VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBF BG VR BF BF sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP F BG VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBDC BG T BS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBS1 BS1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBGC G T BS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBS2 BS2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CASCODE OTA
 XNC XC SN T3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -126,3 +126,22 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
   reading 6 fF either side failed once at 5 pF (the bit was still 0 at 49 fF where the linear
   reading said 43 fF), so the threshold and drift benches now search the comparator's flip from
   the linear reading, galloping by 3 fF and bisecting to 1.5 fF (1 fF in the drift bench).
+
+## Sense loop on the drawn block
+
+- **Phase margin lost to the wiring, and to PF's light current.** With the sense block drawn, the
+  SN loop read 29 deg at tt and 19 deg at ff_hot (38 and 27 on the schematic): the wiring on G,
+  SN, F and GC cost 4 to 10 deg. The worst case was 10 nA behind 0.5 pF with KEEP low, then the
+  cal state. PF, the cascode that the compensation returns into, carried only PB's current; its
+  transconductance (about 0.4 uS) was close to the OTA's own, so near the 100 kHz crossover F
+  followed SN and the compensation current no longer reached G. About 20 nA more now flows
+  through PF (sourced into F from a diode behind a cascode and taken back from G, so the OTA's
+  balance is unchanged), and CM grew from 20 to 26 um. The drawn block reads 53.9, 62.5 and
+  50.6 deg at tt, ss_cold and ff_hot. Tried and not kept: CM alone at 28 and 32 um (26 and 29 deg
+  at ff_hot); the OTA's pair in moderate inversion (the stability bench's operating point failed);
+  the new cascodes gated from T2, whose 5 V drain-source fed impact-ionisation current into G and
+  lifted the stuck reading to 63 mV. CM at 30 um gave 61 deg but cut the ss_cold 8 V margin to
+  307 mV, so it stays at 26 um.
+- **Cal-state limit cycle.** In the sense bench's cal case (KEEP high, MP off) SN, G and F
+  oscillate with the sink on from the wake to about 45 us, in the old block and the new. The
+  stability bench breaks the loop with the sink off and cannot see it. It is open.
