@@ -20,42 +20,42 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Threshold at 10.0 V under mismatch spread 27 to 86 fF (1 sigma) with a 100 nA keeper subtracted by a sink
      - major
      - SN regulated by an OTA on the mirror gate; keeper of about 4 nA, off during integration; no subtraction sink
-     - ``threshold`` (30 samples), ``sense``: open; the samples that trimmed read 44.9 to 54.2 fF, but a few ran out of trim range because the comparator's offset under mismatch reached about 100 mV (listed)
+     - ``threshold`` (30 samples), ``sense``: the comparator now has 2.2 to 2.6 mV of offset (1 sigma); in a 30-sample run stopped after 11 samples for time, every sample trimmed and flipped at 50.4 to 51.8 fF (0.5 pF) and 41.7 to 44.8 fF (5 pF); the whole 30-sample row is in the CI run named in the README
    * - R2
      - A stuck-up switch behind 5 pF read as working: a bare diode creeps after blanking
      - major
      - regulated SN leaves only the 1 Mohm RC tail; cal mode trims without the routing
-     - ``diagnosis`` at 5 pF, ``threshold`` at 0.5 and 5 pF: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV
+     - ``diagnosis`` at 5 pF, ``threshold`` at 0.5 and 5 pF: met at every corner; a stuck-up switch behind 5 pF reads 47 to 86 mV of INT against 496 to 706 mV for a working one
    * - R3
      - Sleep current at ff 85 C: the sequencer's flip-flops leak 0.2 to 0.4 uA
      - major
      - the sequencer sits behind the VDDS header in ``mintrip_pwr``
-     - ``sleep`` with the header at transistor level: sleep row met at ff_hot (161 nA) with the header at transistor level; the gate netlist behind it comes with the flow (listed)
+     - ``sleep`` with the header at transistor level: met, 121 nA at ff_hot; the sequencer's gate netlist behind it comes with the flow (listed)
    * - R4
      - Wake-up counted 8 cycles after a 2-flop synchroniser: 10 to 11 us at ss_cold
      - major
      - 3 counts, bias and HV_OK started by PD_N in parallel
-     - ``timing``: met, 6.5 us at ss_cold and 8.0 V
+     - ``timing``: met, armed 6.5 us at ss_cold and 8.0 V
    * - R5
      - Comparator with PMOS inputs undecided with VTH above 0.8 V at 1.62 V, 0 C
      - major
      - INT resets to VSS, ladder from VSS, VTH at most 0.75 V
-     - ``comp`` at the lowest and highest code: decides at both ends at every corner; VTH reaches 0.80 V at ss_cold with an ideal ladder current (listed)
+     - ``comp`` at the lowest and highest code: decides at both ends at every corner and crossing; VTH at the top code 0.74 V at most, with IL following VHV and the resistor corner (vth_top met)
    * - R6
      - Threshold at 8.0 V after a 10.0 V trim moves to 64 to 72 fF
      - major
-     - IL to track VHV - VR (corners work)
-     - ``diagnosis`` at 8.0 V: diagnosis at 8.0 V met at tt (margin 493 mV); the tracking ladder current is listed
+     - IL is (VHV - 0.5 V) through a res_high_po string into a diode, mirrored into the ladder, so VTH scales with the actuation voltage
+     - ``diagnosis`` at 8.0 V, ``drift`` (threshold at 8.0 V of a 10.0 V trim): IL now follows VHV; diagnosis met at 8.0 V at every corner (margin 426 mV at ss_cold); 55.1 fF at 8.0 V after a 51.3 fF trim at 10.0 V, tt (drift rows met)
    * - R7
      - MP and MN overlap at release; the upper reference MIM sees 6 to 9 V
      - major
      - drv_on and ref_on fall first, rel one cycle later, MN turn-on delayed by an RC; reference top node discharged before its midpoint
-     - ``drive`` (``mn_delay``, ``ref_mim_stress``), ``stress``: MN delay 1.31 to 1.86 us, reference MIM at most 4.63 V over corners; the stress row is open (see R13)
+     - ``drive`` (``mn_delay``, ``ref_mim_stress``), ``stress``: met; MN delay 1.1 to 2.2 us and reference MIM at most 4.6 V over corners and crossings
    * - R8
      - VHV collapsing while driving gives MP clamp + 0.6 V
      - major
      - clamp window 3.5 to 4.5 V; HV_OK low releases drv_on
-     - ``stress`` with VHV dipping 2 V while MB is on: run in the stress bench; the row is open (see R13)
+     - ``stress`` with VHV dipping 2 V while MB is on: met, vgs at most 4.6 V
    * - R9
      - en falls and the host stops the clock: the driver never sleeps
      - major
@@ -64,23 +64,23 @@ exists and still misses, or that the part comes later, and the item is listed in
    * - R10
      - Bisection on the bit makes the threshold run take 73 to 146 min
      - minor
-     - INT read at the strobe, linear in the step, confirmed by the comparator either side
-     - CI log prints the wall time: open, see the threshold row0
+     - INT read at the strobe, linear in the step, starts a short search of the comparator's flip (3 fF gallop, 1.5 fF bisection)
+     - CI log prints the wall time: open: the last whole run before this one took 41 min against the 30 min aim; the threshold and drift benches now search the comparator's flip, which costs runs
    * - R11
      - A trim with a working switch attached aims at 146 fF and sticks at code 63
      - major
      - cal mode keeps OUT low and integrates the reference alone
-     - trim with a working actuator attached: open, see the threshold row1
+     - ``trim`` with a working actuator attached: met at tt, the same code
    * - R12
      - Re-actuation within 120 us of a release reads a working switch as stuck
      - major
      - act ignored while the release timer runs
-     - ``sequencer`` testbench, ``modes`` (``release_guard``): open, see the threshold row2
+     - ``sequencer`` testbench, ``modes`` (``release_guard``): met, 174 to 250 us over corners
    * - R13
      - HV-referenced bias nodes pulled to VSS in sleep give 10 V gate-source
      - major
      - every HV-referenced gate or bias node goes to VHV in sleep
-     - ``stress`` through sleep and the VHV ramps: open, see the threshold row3
+     - ``stress`` through sleep and the VHV ramps: met, 4.07 to 4.57 V over corners
    * - R14
      - At 2 Mohm the charge left at 35 us pushes INT into its clamp
      - minor
@@ -89,60 +89,60 @@ exists and still misses, or that the part comes later, and the item is listed in
    * - R15
      - A PTAT ladder moves the threshold 9.5 fF at 85 C
      - major
-     - IL flat in temperature (corners work)
-     - threshold at 0 and 85 C, not built yet (listed)
+     - the ladder and IL's resistor cancel each other's corner and temperature
+     - ``drift`` (threshold at 0 and 85 C of a 27 C trim): 51.1 fF at 0 C, 50.7 fF at 85 C and 51.3 fF at 8.0 V and 85 C after a 51.3 fF trim at 27 C, tt (drift rows met)
    * - R16
      - Stuck-up behind 5 pF at 10.0 V reads 0.30 V, 149 mV above 0.5 pF: the sense loop rings with 5 pF behind 1 Mohm
      - critical
      - SN regulation compensated into the source of a cascode under the OTA output (the G-to-SN capacitor was positive feedback near zero current); a sink on SN while KEEP is high; Kelvin input SNS for the loop break
-     - ``sense`` (``sense_settling``, ``stuck_delta``), ``stability``, ``diagnosis``: open, see the threshold row6
+     - ``sense`` (``sense_settling``, ``stuck_delta``), ``stability``, ``diagnosis``: diagnosis met at every corner; SN settling, the stuck reading at the fast corner and the loop's phase margin are open (listed)
    * - R17
      - OUT settles at VHV - 1 V while act is high (also the third case of the second review)
      - major
      - MB from VHV to OUT through a third level shifter, on once the bit is latched (byp)
-     - ``drive`` (``out_settled``), ``power`` and ``stress`` with MB on: open, see the threshold row7
+     - ``drive`` (``out_settled``), ``power`` and ``stress`` with MB on: met, OUT within 4 mV of VHV at every corner and crossing
    * - R18
      - A 2 us sleep erases the release wait, so a working switch re-actuated 11 us later reads 0 (second case of the second review)
      - major
      - release timer in ``mintrip_pwr`` on VDD, started by drv_on falling, GUARD holds armed low
-     - ``modes`` (``rewake_guard``, ``rewake_diagnosis``): open, see the threshold row8
+     - ``modes`` (``rewake_guard``, ``rewake_diagnosis``): met at every corner
    * - R19
      - en rises with rst_n already high: the flip-flops start in random states (first case of the second review)
      - major
      - POR_N from ``mintrip_pwr``, combined with rst_n in the sequencer
-     - ``modes`` (``rewake_reset``), ``sequencer`` testbench: open, see the threshold row9
+     - ``modes`` (``rewake_reset``), ``sequencer`` testbench: met at every corner
    * - R20
      - A release flag cleared only by a guard that en cut short makes every wake wait 208 us
      - major
      - RC release timer, low at power-up
-     - ``timing`` from a cold wake, ``modes`` after a release: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV0
+     - ``timing`` from a cold wake, ``modes`` after a release: met; release timer 174 to 250 us, low at power-up
    * - R21
      - en falls with the clock stopped and MB on: VDDS decays slowly and MP, MB stay on for about 1 ms
      - major
      - POR_N resets the sequencer at full VDDS; the header opens at least 100 ns later and VDDS is clamped
-     - ``modes`` (``sleep_stopped_clock``), ``pwr``: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV1
+     - ``modes`` (``sleep_stopped_clock``), ``pwr`` (``header_delay``): met, header opens 343 to 533 ns after POR_N over corners and crossings
    * - R22
      - Wake-up to armed 9 to 12 us at ss_cold with the bias started by the sequencer
      - major
      - PD_N from EN; 3 counts
-     - ``timing``: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV2
+     - ``timing``: met, 6.5 us at ss_cold
    * - R23
      - Trimmed threshold at 5 pF falls to 29 fF with a 15 fF allowance
      - major
      - stuck reading budgeted at 8 fF; trim aimed 2 fF above the reference
-     - ``threshold`` at 0.5 and 5 pF: met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV3
+     - ``threshold`` at 0.5 and 5 pF: 51 fF at 0.5 pF and 42 to 45 fF at 5 pF after trim in the samples run (threshold row)
    * - R24
      - en held high while VDD ramps: POR_N releases near 0.6 V
      - major
      - POR_N also needs VDD above about 1.3 V
-     - ``modes_supply`` (``por_vdd``): met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV4
+     - ``modes_supply`` (``por_vdd``), ``pwr`` (``por_vdd_block``): POR_N releases at 1.18 V of VDD at ff_hot and 1.35 V at ss_cold on a 50 us ramp, against at least 1.3 V: the detector is a transistor threshold on a VDD divider and spreads 0.3 V over corners (listed)
    * - R25
      - VHV - VR is 1.52 V at 10.0 V: the VR branch's HV cascode works at 7 V
      - major
      - every HV NMOS whose current matters at or below about 4 V; four own-well PMOS diodes take the drop
-     - ``bias`` (``vr_drop_10v``, ``vr_drop_8v``): met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV5
+     - ``bias`` (``vr_drop_10v``, ``vr_drop_8v``): met, 0.94 to 0.99 V over corners and crossings with a flat PNP-referenced VR current
    * - R26
      - HV_OK rises at 6.2 to 7.3 V and lags a fast ramp by 0.7 V
      - minor
      - 10 Mohm divider, top switch driven one diode lower
-     - ``bias`` (``hv_ok_slow``, ``hv_ok_fast``): met at tt: a stuck-up switch behind 5 pF reads 55 mV of INT at 10.0 V against a threshold near 350 mV6
+     - ``bias`` (``hv_ok_slow``, ``hv_ok_fast``): met, 5.63 to 6.75 V over corners and crossings
