@@ -5,7 +5,7 @@ switches retune the antenna. It drives one switch to its high-voltage supply VHV
 and reports, on every actuation, whether the beam pulled in. The actuation current is mirrored
 into a 2 pF integrator that is held in reset for a 35 us blanking time, so the routing
 capacitance is charged before integration starts and only the later pull-in charge is integrated.
-At 215 us a StrongARM comparator compares the integrator voltage with a threshold from a 6-bit
+At 215 us a comparator (a preamplifier ahead of a StrongARM latch) compares the integrator voltage with a threshold from a 6-bit
 resistor-ladder DAC, trimmed in production against an on-chip 50 fF reference. Once the bit is
 latched, OUT is taken to VHV itself. The driver sleeps between retunes.
 
@@ -109,7 +109,7 @@ extracted netlists in every bench. The mirror's five units stand in one well bet
 the dummy's halves outside them; the ladder's 73 units and four dummies run in one direction under
 the decoupling MIM. The comparator's input pair is common-centroid with dummies, and its latch is symmetric.
 
-The pictures are `make layout-png` on the GDS of commit 6ca030c.
+The pictures are `make layout-png` on the GDS of commit 6ca030c, the sense block's on that of f3bfb95.
 
 ![sense block layout](doc/mintrip_sense_layout.png)
 ![integrator layout](doc/mintrip_integ_layout.png)
