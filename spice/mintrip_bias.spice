@@ -144,9 +144,9 @@ XVS2 VCS NZF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 * the switch is off in sleep (VD1 at VHV), so every divider node sits at 0 V. Its gate is one diode
 * below VR2 because the VR branch is starved below about 7 V, where VR2 alone gave it too little drive.
 XDTS  DT VD1 VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
-* At the wake the sink pulls the diode chain down before RVR can follow, and VD1 fell 6.7 V below
-* VHV. Four own-well PMOS diodes clamp XDTS's gate-source near 4.5 V and pass pA at the 3 V of
-* normal operation.
+* Four own-well PMOS diodes hold XDTS's gate-source near 4.5 V against slow excursions, such as a VHV
+* step while awake, and pass pA at the 3 V of normal operation. They did not hold the start-up
+* burst (6.7 V at ff_hot): the low-pass on the sinks' gate NZF stops that.
 XGC1  GC1 GC1 VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 XGC2  GC2 GC2 GC1 GC1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 XGC3  GC3 GC3 GC2 GC2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
