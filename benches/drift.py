@@ -24,12 +24,7 @@ CONDITIONS = {            # figure name: (VHV, temperature)
 def reading(workdir, vdd, code, vhv, temp, step_ff):
     case = driverdeck.Case(f"drift_{vhv:g}v_{temp:g}c_{step_ff:.1f}fF", vhv=vhv, variant=1,
                            cpar_pf=CPAR_PF, code=code, step_ff=step_ff, temp=temp, logic="pwl")
-    waves = driverdeck.run(case, workdir)
-    t = waves["time"]
-    vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
-    vth = measure.value_at_edge(t, waves["v(xdut.vth)"], waves["v(stb)"], vdd / 2)
-    bit = measure.logic_level(waves["v(diag)"][-1], vdd)
-    return vint, vth, bit
+    return driverdeck.strobe_reading(case, workdir, vdd)
 
 
 def main():

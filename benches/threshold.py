@@ -18,12 +18,7 @@ VHV = 10.0
 def reading(workdir, vdd, code, cpar_pf, step_ff):
     case = driverdeck.Case(f"step_{cpar_pf:g}pF_{step_ff:.1f}fF", vhv=VHV, variant=1,
                            cpar_pf=cpar_pf, code=code, step_ff=step_ff, logic="pwl")
-    waves = driverdeck.run(case, workdir)
-    t = waves["time"]
-    vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
-    vth = measure.value_at_edge(t, waves["v(xdut.vth)"], waves["v(stb)"], vdd / 2)
-    bit = measure.logic_level(waves["v(diag)"][-1], vdd)
-    return vint, vth, bit
+    return driverdeck.strobe_reading(case, workdir, vdd)
 
 
 def main():

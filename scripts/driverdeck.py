@@ -223,6 +223,18 @@ def run(case, workdir, timeout=900):
     return waves
 
 
+def strobe_reading(case, workdir, vdd):
+    """INT and VTH at the strobe's rising edge, and the diagnosis bit at the end of the run."""
+    from scripts import measure
+
+    waves = run(case, workdir)
+    t = waves["time"]
+    vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
+    vth = measure.value_at_edge(t, waves["v(xdut.vth)"], waves["v(stb)"], vdd / 2)
+    bit = measure.logic_level(waves["v(diag)"][-1], vdd)
+    return vint, vth, bit
+
+
 def trimmed(workdir, vdd, variant=0):
     """Production trim of one die: cal mode at 10.0 V and 27 C, the sequencer's counts as sources."""
     from scripts import trim
