@@ -131,8 +131,9 @@ Longer runs stay out of CI: `make crossings` runs each block's shortest bench at
 corners (results in `doc/corners.md`), and `make layout-png` redraws the layout pictures.
 
 `make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it on
-commit 5801c4e at tt, 10.0 V, behind 1 Mohm and 5 pF: the working switch reads 0.688 V of INT, the stuck-up and
-stuck-down ones 0.056 and 0.061 V, against VTH at trim code 25.
+commit 7e68715 at tt, behind 1 Mohm and 5 pF, trim code 23: the working switch reads 0.500 V of INT
+at 8.0 V and 0.628 V at 10.0 V, the stuck-up and stuck-down ones 0.047 and 0.052 V at 8.0 V and
+0.054 and 0.060 V at 10.0 V.
 
 ![INT of the three actuator variants](doc/demo_int.png)
 
