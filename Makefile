@@ -2,7 +2,7 @@ PYTHON ?= python3
 OSDI   := build/osdi/actuator.osdi
 SEQ    := build/seq/mintrip_seq.vvp
 
-.PHONY: all layout layout-png test demo signoff crossings clean
+.PHONY: all layout layout-png gates test demo signoff crossings clean
 
 LAYOUT_CELLS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
@@ -26,6 +26,14 @@ $(OSDI): models/actuator.va
 $(SEQ): rtl/mintrip_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the sequencer through the stock OpenROAD flow, and its powered netlist for the sleep bench
+gates: build/flow/mintrip_seq_final.v
+
+build/flow/mintrip_seq_final.v: rtl/mintrip_seq.sv flow/config.mk flow/constraint.sdc \
+		flow/powered_netlist.tcl flow/run.sh
+	flow/run.sh build/flow
+	cp build/flow/results/sky130hd/mintrip_seq/base/6_final_pwr.v $@
 
 # the layout pictures in doc/, through KLayout's Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
