@@ -145,3 +145,20 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
 - **Cal-state limit cycle.** In the sense bench's cal case (KEEP high, MP off) SN, G and F
   oscillate with the sink on from the wake to about 45 us, in the old block and the new. The
   stability bench breaks the loop with the sink off and cannot see it. It is open.
+
+## Sequencer flow
+
+- **Illegal states lost in synthesis.** With the stock settings, synthesis re-encoded the state
+  machine as one-hot (5 flip-flops instead of 3) and dropped the RTL's default branch, which
+  sends an illegal state to S_STOP. The flow now keeps the RTL's encoding (`SYNTH_ARGS = -nofsm`
+  in `flow/config.mk`).
+- **Asynchronous inputs.** act, cal, hv_ok and guard enter synchronisers, and rst_n, por_n and en
+  clear the reset synchroniser, so a false path would hide hv_ok gating drv_on and byp without
+  the clock. They keep a 10 ns bound from the pin instead. A first output delay of 200 ns gave
+  -190 ns on that path, because the output delay is taken from the bound; the analog blocks take
+  the outputs as levels, so the output delay is 0.
+- **One corner repaired.** The stock flow repairs the corner it is given. It now gets the slow
+  (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries with a 0.1 ns hold margin, and the
+  flow bench times each alone with a 5% derate: 8.72 ns of setup slack (set by the 10 ns bound)
+  and 0.149 ns of hold slack, with no routing DRC or antenna violation (flow bench, commit
+  f9474b6). The routed block is 62.9 um square with 221 cells, 40 of them flip-flops.
