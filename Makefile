@@ -1,8 +1,8 @@
 PYTHON ?= python3
-OSDI   := build/osdi/actuator.osdi
+OSDI   := build/osdi/actuator.osdi build/osdi/mintrip_model.osdi
 SEQ    := build/seq/mintrip_seq.vvp
 
-.PHONY: all layout layout-png gates test demo signoff crossings clean
+.PHONY: all layout layout-png gates test demo signoff crossings model-sweep clean
 
 LAYOUT_CELLS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
@@ -18,7 +18,7 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
 
-$(OSDI): models/actuator.va
+build/osdi/%.osdi: models/%.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
@@ -63,6 +63,13 @@ crossings: all
 		--out build/crossings/run 2>&1 | tee build/crossings/crossings.log
 	$(PYTHON) scripts/crossings_table.py build/crossings/run/spec/values.csv build/crossings/crossings.log \
 		> build/crossings/table.md
+
+# the long sweep on the model at each corner: every trim code's threshold and the margin over series
+# resistance, as CSV and plots in build/model_sweep/CORNER/
+model-sweep: all
+	mkdir -p build/model_sweep
+	signoff sim signoff/mintrip.toml model_sweep_long --corner tt,ss_cold,ff_hot -j 3 \
+		--out build/model_sweep/run 2>&1 | tee build/model_sweep/run.log
 
 clean:
 	rm -rf build

@@ -116,3 +116,23 @@ def flip_point(bit_at, start, step=3.0, resolution=1.5, limit=10):
         else:
             low = middle
     return 0.5 * (low + high)
+
+
+def flip_from_grid(steps, bits):
+    """Step at which a bit read on a rising grid of steps turns from 0 to 1, as the middle of the
+    bracket. The bits must be 0 up to the flip and 1 after it."""
+    steps = np.asarray(steps, dtype=float)
+    bits = [int(b) for b in bits]
+    if steps.size < 2 or steps.size != len(bits):
+        raise MeasureError("a flip needs at least two steps, each with a bit")
+    if np.any(np.diff(steps) <= 0):
+        raise MeasureError("the steps do not rise")
+    if any(b not in (0, 1) for b in bits):
+        raise MeasureError("a bit is neither 0 nor 1")
+    first = bits.index(1) if 1 in bits else None
+    if first is None or first == 0:
+        raise MeasureError("the bit does not turn from 0 to 1 inside the grid")
+    if 0 in bits[first:]:
+        raise MeasureError("the bit falls back to 0 above its flip")
+    return 0.5 * (steps[first - 1] + steps[first])
+

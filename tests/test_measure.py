@@ -112,3 +112,21 @@ def test_flip_point_fails_without_a_flip():
         measure.flip_point(lambda step: False, 10.0, step=3.0, limit=5)
     with pytest.raises(measure.MeasureError):
         measure.flip_point(lambda step: True, 0.0)
+
+
+def test_flip_from_grid_known_answer():
+    assert measure.flip_from_grid([40, 45, 50, 55], [0, 0, 1, 1]) == 47.5
+    assert measure.flip_from_grid([40, 45, 50, 55], [0, 0, 0, 1]) == 52.5
+
+
+def test_flip_from_grid_rejects_bad_grids():
+    with pytest.raises(measure.MeasureError):
+        measure.flip_from_grid([40, 45, 50], [1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_from_grid([40, 45, 50], [0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_from_grid([40, 45, 50], [0, 1, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_from_grid([50, 45, 40], [0, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_from_grid([40, 45], [0, 2])
