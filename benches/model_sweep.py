@@ -127,6 +127,10 @@ def long_sweep(parameters, workdir, vdd, code, out):
         for cpar_pf in ROUTINGS_PF:
             axes.plot(RSER_MOHM_LONG, [table[(r, cpar_pf)][0] for r in RSER_MOHM_LONG],
                       marker=".", label=f"{vhv:g} V, {cpar_pf:g} pF")
+    wrong = [(r, margin) for table in swept.values() for (r, _), (margin, right) in table.items()
+             if not right]
+    if wrong:
+        axes.plot(*zip(*wrong), "kx", markersize=8, label="diagnosis wrong")
     axes.axhline(250, color="grey", linestyle="--", label="250 mV")
     axes.set_xlabel("series resistance (Mohm)")
     axes.set_ylabel("working minus stuck (mV)")

@@ -142,7 +142,12 @@ def run(parameters, cases, workdir, vdd):
     for case in cases:
         x = f"x{case.name}".lower()
         vint = measure.value_at_edge(t, waves[f"v({x}.int)"], waves[f"v({x}.stb)"], vdd / 2)
-        bit = measure.logic_level(waves[f"v({x}.comp)"][-1], vdd)
+        # the model's comparator is a tanh of 0.1 mV, so a step that lands on its threshold
+        # reads between the levels; it is taken as the side it leans to
+        comp = waves[f"v({x}.comp)"][-1]
+        if not -0.01 * vdd < comp < 1.01 * vdd:
+            raise ModelError(f"{case.name}: comparator output {comp:.3f} V outside the supply")
+        bit = int(comp > 0.5 * vdd)
         readings[case.name] = (vint, bit)
     return readings
 
