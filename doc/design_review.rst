@@ -85,7 +85,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - At 2 Mohm the charge left at 35 us pushes INT into its clamp
      - minor
      - expected miss on the model; programmable blanking is beyond the specification
-     - model sweep, not built yet (listed)
+     - ``model_sweep`` (stretch rows ``model_margin_rser``, ``model_threshold`` and the project's ``model_diagnosis_rser``) and ``make model-sweep``: an expected miss, as found. On the model at every corner the diagnosis is right behind 0.5 pF up to 2 Mohm and behind 5 pF up to 1.4 Mohm; from 1.6 Mohm behind 5 pF every variant reads 1, while working minus stuck stays above 349 mV (datasheet)
    * - R15
      - A PTAT ladder moves the threshold 9.5 fF at 85 C
      - major

@@ -162,3 +162,27 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
   flow bench times each alone with a 5% derate: 8.72 ns of setup slack (set by the 10 ns bound)
   and 0.149 ns of hold slack, with no routing DRC or antenna violation (flow bench, commit
   f9474b6). The routed block is 62.9 um square with 221 cells, 40 of them flip-flops.
+
+## Driver model
+
+- **INT carries more than Cint.** The model's working readings first came out 25 to 30 mV high.
+  INT with the comparator's input on it is 2.22 pF at tt (2.47 pF at ss_cold, 2.05 pF at ff_hot),
+  not 2 pF, and the integrator leaks 160 to 560 pS in a transient, about five times its DC
+  leakage. The integrator fixture now ramps INT and then holds it, which separates capacitance
+  from leakage, and the model carries both. It is then within 17 mV of the transistors at every
+  corner (model bench before the clamp was added; with the clamp, tt reads 12.8 mV).
+- **Loop rates are effective values.** The loop's slew rates, SN's capacitance and the sink while
+  KEEP is high are fitted by a simplex on the sense fixture's window charge and SN, so some sit
+  near the ends of their ranges (ff_hot: a Miller step of 18.5, 0.52 pF on SN).
+- **The clamp mattered at 2 Mohm.** Without the integrator's clamp the model let INT reach 1.5 V
+  behind 2 Mohm and 5 pF. The clamp is now fitted from two currents forced into INT (1 uA and
+  10 uA). The long sweep shows that the diagnosis fails from 1.6 Mohm behind 5 pF before the clamp
+  is reached, because the routing's charge left after blanking lifts every variant above VTH.
+- **OSDI workarounds.** ngspice's transient operating point is not `analysis("static")` to OSDI,
+  so the model balances the loop in closed form at `$abstime == 0` too. OpenVAF's `tanh` gives NaN
+  for large arguments and is bounded, and the comparator's held node needs 1 pS to its decision,
+  or the operating point's matrix is singular. The comparator is a tanh of 0.1 mV, so a sweep
+  step that lands on the threshold reads between the levels and is taken as the side it leans to.
+- **Trim on the model.** The model has no cal mode, so the model sweep trims against a 50 fF
+  step onto a stuck-up switch's node behind 0.5 pF, at the corner's temperature, and takes the
+  lowest code that reads it as 0, as the production trim does with the reference.
