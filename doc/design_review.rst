@@ -135,7 +135,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - en held high while VDD ramps: POR_N releases near 0.6 V
      - major
      - POR_N also needs VDD above about 1.3 V
-     - ``modes_supply`` (``por_vdd``), ``pwr`` (``por_vdd_block``): POR_N releases at 1.18 V of VDD at ff_hot and 1.35 V at ss_cold on a 50 us ramp, against at least 1.3 V: the detector is a transistor threshold on a VDD divider and spreads 0.3 V over corners (listed)
+     - ``modes_supply`` (``por_vdd``): 1.456 to 1.463 V on a 50 us ramp; ``pwr`` (``por_vdd_block``): 1.557 to 1.584 V on a 20 us ramp; met at every corner with a PNP delta-Vbe level detector in place of the transistor threshold (design notes, four attempts)
    * - R25
      - VHV - VR is 1.52 V at 10.0 V: the VR branch's HV cascode works at 7 V
      - major

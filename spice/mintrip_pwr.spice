@@ -33,7 +33,7 @@ XHP VDDS HG VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 XHC VDDS HG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 
 * SUPPLY DIVIDERS
-* 1 Mohm each, switched off with EN; VDD taps at 0.5 and 0.6, VDDS tap at 2/3
+* 1 Mohm each, switched off with EN; VDD tap at 0.6, VDDS tap at 2/3
 XRD1 VDB VD1 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
 XRD2 VD1 VD2 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
 XRD3 VD2 VD3 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
@@ -51,11 +51,64 @@ XRS3 VS2 VDDS VSS sky130_fd_pr__res_high_po w=0.35 l=333.4
 XSVS SDB ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 
 * VDD LEVEL
-* VD5 = 0.5 VDD turns MD on against its load near VDD = 1.35 V (1.25 to 1.41 V over corners); D high below
-XMD D VD5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
-XMDL D ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10
-XVON VOK D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XVOP VOK D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+* VA and VB meet when RA carries five times the current of RB, so UT ln 40 stands across RP and
+* VDD = Vbe + (RB / RP) UT ln 40, about 1.36 V. The rising UT term and the falling Vbe hold the level
+* between 1.35 V at ss 0 C and 1.37 V at ff 85 C.
+XLS VLT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RA 400 kohm, RB 2 Mohm, RP 300 kohm, in 100 kohm units
+XRA1 VLT LA1 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRA2 LA1 LA2 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRA3 LA2 LA3 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRA4 LA3 VA VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB1 VLT LB1 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB2 LB1 LB2 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB3 LB2 LB3 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB4 LB3 LB4 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB5 LB4 LB5 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB6 LB5 LB6 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB7 LB6 LB7 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB8 LB7 LB8 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB9 LB8 LB9 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB10 LB9 LB10 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB11 LB10 LB11 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB12 LB11 LB12 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB13 LB12 LB13 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB14 LB13 LB14 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB15 LB14 LB15 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB16 LB15 LB16 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB17 LB16 LB17 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB18 LB17 LB18 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB19 LB18 LB19 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRB20 LB19 VB VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRP1 VB LP1 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRP2 LP1 LP2 VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XRP3 LP2 VBE VSS sky130_fd_pr__res_high_po w=0.35 l=99.3
+XQA VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
+* eight units as separate instances
+XQBA VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQBB VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQBC VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQBD VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQBE VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQBF VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQBG VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQBH VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+* comparator, D high while VA is above VB
+* The divider multiplies the comparator's offset by about 8 into VDD, so the pair is large and the
+* load long, for a mismatch of about 15 mV in the level.
+XVA AM VA VT VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+XVB D VB VT VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+* lvt for headroom at ss 0 C and 1.3 V
+XVL1 AM AM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
+XVL2 D AM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
+XVT VT VA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
+* The second stage has the load's W/L and sinks half the tail, so VOK turns at the pair's balance and
+* not at an inverter threshold, which would add 0.1 to 0.2 V of VDD.
+XVOP VOK D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
+XVS VOK VA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
+* D high and VOK low in sleep
+XVPU D ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XVOD VOK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * VDDS LEVEL
 * 2/3 VDDS against 0.6 VDD: SB falls once VDDS is above 0.9 VDD

@@ -104,6 +104,44 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
   which the kit's quasi-static charge model lifts toward and above their drain when NB rises in
   0.3 us, then act as drains: that excursion is a gate-drain one and no longer counts in the row.
 
+## Power-on reset level (design review R24)
+
+POR_N must not release the sequencer while VDD is too low for its gates, and a 1.62 V supply must
+always release it. The level detector in `mintrip_pwr` compares two PNP branches fed from VDD
+through a switch that is off in sleep. Branch A is one PNP unit behind 400 kohm, branch B eight
+units behind 300 kohm and 2 Mohm. VA and VB meet when A carries five times B's current, so
+UT ln 40 stands across the 300 kohm and the level is Vbe + (20/3) UT ln 40, about 1.36 V. Vbe falls
+and the UT term rises with temperature, so the level moves by 30 mV over all corners, sf and fs
+included. An NMOS pair with a long PMOS load compares VA and VB, and a second stage with the
+load's W/L and half the tail current turns at the pair's balance. POR_N then follows after the
+existing timer of about 1 us.
+
+| corner | level, static | release, 50 us ramp | release, 20 us ramp |
+|---|---|---|---|
+| tt | 1.357 V | 1.456 V | 1.565 V |
+| ss_cold | 1.349 V | 1.463 V | 1.584 V |
+| ff_hot | 1.373 V | 1.459 V | 1.557 V |
+
+The static level is from a DC sweep of the block; the ramps are the `modes_supply` and `pwr`
+benches. The timer adds 0.7 to 1.8 us after the level, which is 0.15 to 0.23 V on the block
+bench's 20 us ramp. Over 30 mismatch samples of the block alone the level has a sigma of 14 mV at
+tt and ss_cold and 17 mV at ff_hot, almost all of it the comparator's offset multiplied by about
+8. The detector draws about 3 uA while EN is high and nothing in sleep.
+
+- **Before.** One NMOS on a 0.5 VDD tap against a long PMOS tripped at 0.88 V at tt and 1.14 V at
+  ss_cold, and the release on a 50 us ramp, 1.18 V at ff_hot to 1.35 V at ss_cold, was set mostly
+  by the delay behind it.
+- **Attempt 1, equal branch currents and the old inverter.** The level read 1.44 V at ss_cold and
+  1.63 V at ff_hot, because D had to fall from the mirror's balance to the inverter's threshold.
+- **Attempt 2, a second stage copying the load.** The level was 1.37 to 1.41 V, but the
+  comparator's 40 to 100 nA tail lagged the ramp by up to 1.8 us, and the block bench released at
+  1.62 to 1.69 V.
+- **Attempt 3, a faster comparator.** The release came to 1.57 to 1.58 V on the block bench, but
+  the level's mismatch sigma was 87 mV, because equal currents give the comparator's offset a gain
+  of about 15 into VDD.
+- **Attempt 4, five times the current in branch A.** The gain falls to about 8, and a large pair
+  with a long load brings the sigma to 14 to 17 mV. This version is the one in the project.
+
 ## Comparator (design review R1, R5)
 
 - **Offset under mismatch ran the trim out of range.** The single StrongARM's lvt 6/0.5 pair alone
