@@ -33,7 +33,7 @@ seq (SystemVerilog on VDDS, 1 MHz): en act cal trim[5:0] ──► armed diag va
 | comp | `spice/mintrip_comp.spice` | preamplifier and StrongARM latch with PMOS inputs, SR latch | `layout/mintrip_comp.tcl` |
 | bias | `spice/mintrip_bias.spice` | beta multiplier with start-up and power-down, flat VR current from a PNP | |
 | pwr | `spice/mintrip_pwr.spice` | always-on control, sequencer supply header, release timer | |
-| seq | `rtl/mintrip_seq.sv` | wake-up, blanking, window, strobe and release sequence | |
+| seq | `rtl/mintrip_seq.sv` | wake-up, blanking, window, strobe and release sequence | routed by `flow/run.sh` |
 
 ## Results
 
@@ -120,6 +120,27 @@ The pictures are `make layout-png` on the GDS of commit 6ca030c, the sense block
 ![trim ladder layout](doc/mintrip_dac_layout.png)
 ![comparator layout](doc/mintrip_comp_layout.png)
 
+## Model
+
+`models/mintrip_model.va` is the driver as a Verilog-A model (OpenVAF, continuous time): the
+sense node's loop with M1's law, the keeper, the mirror ratio, the integrator's charge law,
+leakage, pedestal and clamp, the ladder law and the comparator with its offset, sampled at the
+strobe. The `model` bench fits its parameters at each corner from block runs (a sense fixture,
+the integrator with the comparator on INT, the ladder fed by the bias, the comparator's offset
+bench) and then runs the model and the transistors side by side on twelve cases (three actuator
+variants, 0.5 pF and 5 pF, 8.0 V and 10.0 V). The `model_sweep` bench takes the margin over 0.2 to
+2 Mohm of series resistance and the trimmed threshold on the model, and `make model-sweep` runs
+its long form (every trim code at both voltages). The datasheet has its curves.
+
+## Sequencer
+
+`rtl/mintrip_seq.sv` runs in Icarus inside every whole-driver bench through d_cosim, with a
+self-checking testbench of its own (`rtl/tb_mintrip_seq.sv`). `flow/run.sh` puts it through the
+stock OpenROAD flow on sky130hd with the slow and the fast library, and the `flow` bench times
+the routed block at each corner with a 5% derate. `make gates` writes its routed, powered gate
+netlist. The sleep bench still runs the sequencer in Icarus behind the header; the gate netlist
+at transistor level in that bench is open and listed in `signoff/pending`.
+
 ## Use
 
 ```
@@ -128,7 +149,8 @@ make test    # pytest, each drawn block's configuration, then signoff run signof
 ```
 
 Longer runs stay out of CI: `make crossings` runs each block's shortest bench at the crossing
-corners (results in `doc/corners.md`), and `make layout-png` redraws the layout pictures.
+corners (results in `doc/corners.md`), `make model-sweep` runs the long sweep on the model, and
+`make layout-png` redraws the layout pictures. The datasheet is `doc/datasheet.md`.
 
 `make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it on
 commit 7e68715 at tt, behind 1 Mohm and 5 pF, trim code 23: the working switch reads 0.500 V of INT
@@ -139,7 +161,7 @@ at 8.0 V and 0.628 V at 10.0 V, the stuck-up and stuck-down ones 0.047 and 0.052
 
 The scripts need numpy, pytest and matplotlib. The fits are numpy's, so scipy, named in the
 specification, is not used. The project needs the sign-off command `signoff`
-on the path, besides ngspice, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Python 3 with the packages in
+on the path, besides ngspice, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with the packages in
 `requirements.txt`, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, which `.ci/run` prints.
