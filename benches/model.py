@@ -3,7 +3,6 @@ block runs at the same corner."""
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -201,21 +200,8 @@ def comp_deck():
 
 def run_deck(text, workdir, name, timeout=900):
     """Runs a block deck; its waveforms if it writes NAME.raw, else its printout."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-        f"osdi '{driverdeck.OSDI}'\n")
-    (workdir / f"{name}.sp").write_text(text)
-    raw = workdir / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                            text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?i)\berror\b|aborted|too small|unable to open", log):
-        raise driverdeck.SimulationError(f"{name}: ngspice failed, see {name}.log")
-    return rawfile.read(raw) if f"write {name}.raw" in text else log
+    log = driverdeck.ngspice(text, workdir, name, timeout=timeout)
+    return rawfile.read(Path(workdir) / f"{name}.raw") if f"write {name}.raw" in text else log
 
 
 # FITS

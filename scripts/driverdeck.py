@@ -197,24 +197,30 @@ def deck(case, netlist):
     return "\n".join(lines) + "\n"
 
 
-def run(case, workdir, timeout=900):
-    """Simulate one case in workdir and return its waveforms."""
-    netlist = os.environ["SIGNOFF_NETLIST"]
+def ngspice(text, workdir, name, osdi=(OSDI,), timeout=900):
+    """Runs deck text as NAME.sp in workdir, one thread, with the OSDI models loaded; its log.
+    A run that fails or prints an error raises, and no older NAME.raw is left to be read."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-        f"osdi '{OSDI}'\n")
-    path = workdir / f"{case.name}.sp"
-    path.write_text(deck(case, netlist))
-    raw = workdir / f"{case.name}.raw"
-    raw.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+        + "".join(f"osdi '{model}'\n" for model in osdi))
+    (workdir / f"{name}.sp").write_text(text)
+    (workdir / f"{name}.raw").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
                             text=True, timeout=timeout)
     log = result.stdout + result.stderr
-    (workdir / f"{case.name}.log").write_text(log)
+    (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?i)\berror\b|aborted|too small|unable to open", log):
-        raise SimulationError(f"{case.name}: ngspice failed, see {case.name}.log")
+        raise SimulationError(f"{name}: ngspice failed, see {workdir / name}.log")
+    return log
+
+
+def run(case, workdir, timeout=900):
+    """Simulate one case in workdir and return its waveforms."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    ngspice(deck(case, netlist), workdir, case.name, timeout=timeout)
+    raw = Path(workdir) / f"{case.name}.raw"
     waves = rawfile.read(raw)
     if case.logic == "pwl":
         waves["v(diag)"] = waves["v(comp)"]

@@ -1,7 +1,6 @@
 """Decks of the Verilog-A driver model (models/mintrip_model.va), run in ngspice."""
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -117,21 +116,11 @@ def simulate(text, workdir, name, timeout=600):
     """Runs a deck that writes NAME.raw, with the model and the actuator loaded; its waveforms."""
     if not OSDI.exists() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
         raise ModelError(f"{OSDI} is missing or older than {SOURCE.name}: run make")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\n"
-        f"osdi '{driverdeck.OSDI}'\nosdi '{OSDI}'\n")
-    (workdir / f"{name}.sp").write_text(text)
-    raw = workdir / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                            text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?i)\berror\b|aborted|too small", log):
-        raise ModelError(f"ngspice failed on the model, see {workdir / name}.log")
-    return rawfile.read(raw)
+    try:
+        driverdeck.ngspice(text, workdir, name, osdi=(driverdeck.OSDI, OSDI), timeout=timeout)
+    except driverdeck.SimulationError as error:
+        raise ModelError(str(error)) from error
+    return rawfile.read(Path(workdir) / f"{name}.raw")
 
 
 def run(parameters, cases, workdir, vdd):
