@@ -79,6 +79,16 @@ def trimmed_code(parameters, workdir, vdd):
     return codes[bits.index(0)]
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def long_sweep(parameters, workdir, vdd, code, out):
     """Every code's threshold at both voltages, and the margin over the long list of series
     resistances, written as CSV and plotted."""
@@ -114,13 +124,8 @@ def long_sweep(parameters, workdir, vdd, code, out):
                   marker=".", label=f"VHV {vhv:g} V")
     axes.axvline(code, color="grey", linestyle="--", label=f"trimmed code {code}")
     axes.axhline(trim.REFERENCE_FF, color="grey", linestyle=":")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("threshold (fF)")
-    axes.set_title(f"model, {corner}, {TRIM_CPAR_PF:g} pF, 1 Mohm", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "model_threshold_code.png")
+    finish(figure, axes, "trim code", "threshold (fF)",
+           f"model, {corner}, {TRIM_CPAR_PF:g} pF, 1 Mohm", out / "model_threshold_code.png")
 
     figure, axes = plt.subplots(figsize=(4.6, 3.2), dpi=100)
     for vhv, table in swept.items():
@@ -132,13 +137,8 @@ def long_sweep(parameters, workdir, vdd, code, out):
     if wrong:
         axes.plot(*zip(*wrong), "kx", markersize=8, label="diagnosis wrong")
     axes.axhline(250, color="grey", linestyle="--", label="250 mV")
-    axes.set_xlabel("series resistance (Mohm)")
-    axes.set_ylabel("working minus stuck (mV)")
-    axes.set_title(f"model, {corner}, trim code {code}", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "model_margin_rser.png")
+    finish(figure, axes, "series resistance (Mohm)", "working minus stuck (mV)",
+           f"model, {corner}, trim code {code}", out / "model_margin_rser.png")
     print(f"long sweep written to {out}", file=sys.stderr)
 
 
