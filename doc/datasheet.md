@@ -1,0 +1,162 @@
+# mintrip datasheet
+
+mintrip is a SKY130 hard macro that drives one electrostatic MEMS switch of a wearable patch's
+antenna tuner to its high-voltage supply VHV (8.0 to 10.0 V) and reports, on every actuation,
+whether the beam pulled in. The actuation current is mirrored (1:1.5) into a 2 pF integrator that
+is held in reset for a 35 us blanking time, while the routing capacitance charges through the
+switch's series resistance. Only the later pull-in charge, about 100 fF times the actuation
+voltage, is integrated. At 215 us a comparator compares the integrator voltage INT with a
+threshold VTH from a 6-bit resistor ladder, which is trimmed in production against an on-chip
+50 fF reference. The bit is latched at 217 us, and OUT is then taken to VHV itself. Between
+retunes the macro sleeps with its bias off and its sequencer unpowered.
+
+## Block diagram
+
+```
+VHV ──┬──────────────────────────┬──────────────────────────────────────────────┐
+      │ sense: OTA-regulated     │ cascode PMOS mirror 1:1.5 ──► INT ──► comp ──► diag
+      │ SN held at VHV - 1 V     │                      integ 2 pF      ▲
+lshift A ──GP──► out: MP (SN to OUT), MB (VHV to OUT), MN ──► OUT ──► Rser ──► switch
+lshift C ──GB──┘                                                        │
+lshift B ──GR──► ref: 2 x 100 fF MIM in series onto SN        dac: trim[5:0] ──► VTH
+bias: beta multiplier, VR, NB, NBC, IL, IG, HV_OK    pwr: PD_N, POR_N, VDDS header, release timer
+seq (SystemVerilog on VDDS, 1 MHz): en act cal trim[5:0] ──► armed diag valid
+```
+
+The sense block, integrator, ladder and comparator are drawn (Magic, from the kit's device
+generators) and are simulated from their extracted netlists. The bias, level shifters, output
+stage, reference and power control are schematics. The sequencer is a routed block of the kit's
+sky130_fd_sc_hd cells on the switched supply VDDS.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VHV | supply | 8.0 to 10.0 V | actuation supply |
+| VDD | supply | 1.62 to 1.98 V | logic and analog supply |
+| VSS | supply | 0 V | ground and substrate |
+| OUT | output | VHV | to the switch's bias resistor; low in sleep |
+| clk | input | VDD | 1 MHz sequencer clock; may stop at any time |
+| rst_n | input | VDD | host reset, active low |
+| en | input | VDD | wake; low puts the macro to sleep without the clock |
+| act | input | VDD | actuation request, asynchronous; held high for as long as the switch is to stay down |
+| cal | input | VDD | production trim mode, sampled when act rises |
+| trim[5:0] | input | VDD | threshold code, static |
+| armed | output | VDD | ready for act |
+| diag | output | VDD | 1 when the beam pulled in, valid while valid is high |
+| valid | output | VDD | diag is valid, until act falls |
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| VHV | 8.0 | 10.0 | 10.0 | V |
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 85 | C |
+| clk | | 1 | | MHz |
+| switch series resistance | 0.2 | 1 | 2 | Mohm |
+| routing capacitance | 0.5 | | 5 | pF |
+
+The switch is a parallel-plate actuator of 16.1 fF up and 116.1 fF down that pulls in at 5.0 V
+and reaches its stop 58 us after a 10 V step through 1 Mohm. The rows below are judged at 1 Mohm.
+The range of series resistance is covered on the model only, and 2 Mohm is outside what the
+35 us blanking time can serve (see below).
+
+## Sequence
+
+Counts are clock cycles of the 1 MHz clock after the event; all are parameters of the sequencer.
+
+| event | response |
+|---|---|
+| en rises | bias and VDDS come up, POR_N releases the sequencer once VDD and VDDS are up; armed after 3 counted cycles with HV_OK high and GUARD low |
+| act rises (armed) | rel rises (MN off) after the 2-flop synchroniser; drv_on (MP on) one cycle later |
+| drv_on + 35 | blanking ends: the keeper is released and INT leaves reset |
+| drv_on + 215 | strobe, one cycle |
+| drv_on + 217 | diag latched, valid rises, byp rises (MB takes OUT to VHV) |
+| act falls | drv_on, byp and ref_on fall; one cycle later rel falls and MN turns on after at least 1 us of its own delay; int_run and ref_arm fall |
+| release guard | drv_on falling starts the release timer, which holds armed low for 130 to 280 us so that the beam has returned (60 to 115 us) before the next actuation; it keeps running in sleep, so a quick re-wake still waits |
+| en falls | POR_N resets the sequencer at once, without the clock; the header then opens VDDS, MN pulls OUT low |
+
+In cal mode (production trim at 10.0 V and 27 C) MP and MB stay off and OUT stays low. The keeper
+sets SN, the 50 fF reference is switched onto SN once INT runs, and its charge alone is integrated
+and strobed at the same counts. The trim procedure (`scripts/trim.py`) reads VTH across the
+codes, picks the code from the ladder table and confirms it on the comparator's bit.
+
+## Results at each corner
+
+The corners are tt (27 C, VDD 1.8 V, VHV 10.0 V), ss_cold (0 C, 1.62 V, 8.0 V, passives at their
+slow end) and ff_hot (85 C, 1.98 V, 10.0 V, passives at their fast end). Where a row sets its own
+VHV, that value is used. "extracted core" means that the sense block, integrator, ladder and
+comparator are simulated from their extracted netlists and the other blocks from their
+schematics. A range is the least and greatest of the values at that corner (variants, routings,
+voltages or samples).
+
+<!-- corner results: generated by scripts/datasheet_table.py -->
+
+The table is written by `scripts/datasheet_table.py` from the values of a whole `signoff run`,
+and no whole run has filled it yet. The README's table of results holds the last whole run.
+
+<!-- end of corner results -->
+
+## Main curves
+
+![INT of the three actuator variants at 8.0 V and 10.0 V](demo_int.png)
+
+INT of the working, stuck-up and stuck-down switch behind 1 Mohm and 5 pF at tt, trim code 23,
+from `make demo` on commit 7e68715 (transistors, extracted core). The working switch reads 0.500 V
+at 8.0 V and 0.628 V at 10.0 V, the stuck ones 0.047 to 0.060 V. The step in INT at 35 us is the
+end of blanking, and the working switch's pull-in charge follows at 80 to 120 us.
+
+![threshold against trim code, on the model](model_threshold_code.png)
+
+The threshold against the trim code on the model at tt, behind 0.5 pF, from `make model-sweep`
+(the model fitted at tt) on commit 64916d1. One code moves the threshold by about 1.6 fF, and the
+8.0 V and 10.0 V curves lie within 2.5 fF of each other because the ladder current follows VHV.
+
+![margin against series resistance, on the model](model_margin_rser.png)
+
+Working minus stuck against the series resistance on the model at tt, trim code 23, from the
+same run. Behind 0.5 pF the margin stays flat. Behind 5 pF the routing's time constant reaches
+8 to 10 us at 1.6 to 2 Mohm, so the charge left at the end of the 35 us blanking lifts every
+variant's INT above VTH, and the diagnosis is wrong (crosses) although the difference between
+the working and the stuck readings stays above 250 mV. On the model the diagnosis holds up to
+1.4 Mohm behind 5 pF. A longer blanking time would serve 2 Mohm and is beyond the specification.
+
+The long sweep at each corner (`make model-sweep`, commit 64916d1; the model fitted at that
+corner, trimmed on the model at the corner's temperature):
+
+| corner | trim code | threshold at 0.5 pF | threshold at 5 pF | least margin, 0.2 to 2 Mohm | diagnosis right up to, 5 pF |
+|---|---|---|---|---|---|
+| tt | 23 | 50.1 fF | 47.1 fF | 391 mV | 1.4 Mohm |
+| ss_cold | 22 | 51.4 fF | 47.9 fF | 349 mV | 1.4 Mohm |
+| ff_hot | 27 | 50.1 fF | 46.1 fF | 370 mV | 1.4 Mohm |
+
+Behind 0.5 pF the diagnosis is right over the whole range at every corner.
+
+The drawn core, from `make layout-png`:
+
+![sense block layout](mintrip_sense_layout.png)
+![integrator layout](mintrip_integ_layout.png)
+![trim ladder layout](mintrip_dac_layout.png)
+![comparator layout](mintrip_comp_layout.png)
+
+## Not met
+
+Every row below is printed by the sign-off run and listed in `signoff/pending` with its best
+figure.
+
+- **Reference charge** (a project row, 47 to 53 fF). The reference reads 50.4 fF at tt but 46.4 to
+  68.0 fF over corners and crossings. The kit's MIM capacitor corners are -11% and +12%, beyond
+  the row's 6%, and the charge also carries a constant of about 110 fC at tt whose cause is not
+  found. The threshold after trim still meets its 35 to 65 fF row, because the trim takes the
+  reference as it is.
+- **Sense node settling** (a project row, 2 mV). SN moves 15 to 30 mV over the window with a
+  stuck switch, after three recorded attempts. The stuck reading that it feeds meets its budget
+  at tt and ss_cold.
+- **Stuck-up reading behind 5 pF against 0.5 pF** (a project row, 54 mV). It is 48 mV at tt and
+  39 mV at ss_cold, but 78 mV at ff_hot. The margin row is met at every corner regardless.
+- **Series resistance above 1.4 Mohm behind 5 pF** (stretch, on the model). The 35 us blanking
+  time is too short for the routing's time constant, and every variant reads 1.
+- **The sequencer's gate netlist in the sleep bench.** The sleep row is met with the header at
+  transistor level and the sequencer in Icarus. The routed gate netlist at transistor level is
+  not in that bench yet.
