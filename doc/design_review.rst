@@ -65,7 +65,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Bisection on the bit makes the threshold run take 73 to 146 min
      - minor
      - INT read at the strobe, linear in the step, starts a short search of the comparator's flip (3 fF gallop, 1.5 fF bisection)
-     - CI log prints the wall time: open: the last whole run before this one took 41 min against the 30 min aim; the threshold and drift benches now search the comparator's flip, which costs runs
+     - CI log prints the wall time: open: the whole run on commit 1256f7c took 6018 s (100 min) against the 30 min aim, with the 30-sample threshold, the whole-driver diagnosis at both voltages and the model bench's twelve transistor cases at every corner as the longest benches
    * - R11
      - A trim with a working switch attached aims at 146 fF and sticks at code 63
      - major
