@@ -412,7 +412,10 @@ def cases():
 
 def transistors(case, workdir, vdd):
     # modeldeck.sequence gives the transistors the sequencer's counts as sources, as the model
-    # has them, so that both see exactly the same timing
+    # has them, so that both see exactly the same timing; the driver deck's series resistor is
+    # fixed at 1 Mohm
+    if case.rser_ohm != 1.0e6:
+        raise driverdeck.SimulationError(f"{case.name}: the driver deck has 1 Mohm in series")
     timed = modeldeck.sequence(case)
     waves = driverdeck.run(timed, Path(workdir) / case.name)
     t = waves["time"]
