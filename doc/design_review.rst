@@ -135,7 +135,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - en held high while VDD ramps: POR_N releases near 0.6 V
      - major
      - POR_N also needs VDD above about 1.3 V
-     - ``modes_supply`` (``por_vdd``): 1.456 to 1.463 V on a 50 us ramp; ``pwr`` (``por_vdd_block``): 1.557 to 1.584 V on a 20 us ramp; met at every corner with a PNP delta-Vbe level detector in place of the transistor threshold (design notes, four attempts)
+     - ``modes_supply`` (``por_vdd``): 1.457 to 1.465 V on a 50 us ramp (CI run on 1256f7c); ``pwr`` (``por_vdd_block``): 1.557 to 1.584 V on a 20 us ramp; met at every corner with a PNP delta-Vbe level detector in place of the transistor threshold (design notes, four attempts)
    * - R25
      - VHV - VR is 1.52 V at 10.0 V: the VR branch's HV cascode works at 7 V
      - major

@@ -118,12 +118,12 @@ existing timer of about 1 us.
 
 | corner | level, static | release, 50 us ramp | release, 20 us ramp |
 |---|---|---|---|
-| tt | 1.357 V | 1.456 V | 1.565 V |
-| ss_cold | 1.349 V | 1.463 V | 1.584 V |
-| ff_hot | 1.373 V | 1.459 V | 1.557 V |
+| tt | 1.357 V | 1.457 V | 1.565 V |
+| ss_cold | 1.349 V | 1.465 V | 1.584 V |
+| ff_hot | 1.373 V | 1.461 V | 1.557 V |
 
-The static level is from a DC sweep of the block; the ramps are the `modes_supply` and `pwr`
-benches. The timer adds 0.7 to 1.8 us after the level, which is 0.15 to 0.23 V on the block
+The static level is from a DC sweep of the block alone; the ramps are the `modes_supply` and
+`pwr` benches in the whole CI run on commit 1256f7c. The timer adds 0.7 to 1.8 us after the level, which is 0.15 to 0.23 V on the block
 bench's 20 us ramp. Over 30 mismatch samples of the block alone the level has a sigma of 14 mV at
 tt and ss_cold and 17 mV at ff_hot, almost all of it the comparator's offset multiplied by about
 8. The detector draws about 3 uA while EN is high and nothing in sleep.
