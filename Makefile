@@ -1,4 +1,11 @@
 PYTHON ?= python3
+
+# ngspice lowercases the whole deck, the co-simulation's image path included, so a project path
+# with capitals cannot be opened there; refuse it before any work
+ifneq ($(shell printf '%s' '$(CURDIR)' | tr -cd 'A-Z'),)
+$(error the project path $(CURDIR) holds capital letters, which ngspice lowercases in the \
+	sequencer image's path; clone the project under a path in lower case)
+endif
 OSDI   := build/osdi/actuator.osdi build/osdi/mintrip_model.osdi
 SEQ    := build/seq/mintrip_seq.vvp
 
