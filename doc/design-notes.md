@@ -224,3 +224,33 @@ tt and ss_cold and 17 mV at ff_hot, almost all of it the comparator's offset mul
 - **Trim on the model.** The model has no cal mode, so the model sweep trims against a 50 fF
   step onto a stuck-up switch's node behind 0.5 pF, at the corner's temperature, and takes the
   lowest code that reads it as 0, as the production trim does with the reference.
+
+## CI time (design review R32)
+
+The whole `.ci/run` must stay within 5000 CPU seconds, so that a 2-core machine finishes it in
+about 42 minutes. `scripts/ci_cpu.sh` runs `.ci/run` on a clean clone with a timing wrapper ahead
+of each simulation and layout tool, and `scripts/cpu_table.py` sums the runs by bench. Before the
+cuts, on commit 9f759d8 held to two cores (`taskset -c 6,7`), `.ci/run` took 9367 CPU seconds
+(9154 s user, 214 s system) and 4797 s of wall time. The tools' own runs:
+
+| bench or step | runs | CPU s |
+|---|---|---|
+| threshold (30 samples at tt, and tt, ss_cold, ff_hot without mismatch) | 479 | 4455 |
+| diagnosis | 62 | 1638 |
+| model (block runs 226 s, transistor cases 390 s, model runs 14 s) | 715 | 631 |
+| stress | 3 | 423 |
+| modes | 3 | 388 |
+| drift | 35 | 266 |
+| comparator offset, 30 samples (comparator configuration) | 30 | 236 |
+| model_sweep (block runs about 226 s) | 694 | 232 |
+| modes_supply | 3 | 184 |
+| comp | 3 | 158 |
+| trim | 10 | 117 |
+| sleep | 1 | 114 |
+| every other bench, fault and layout step | 113 | 359 |
+| all tool runs | 2157 | 9201 |
+
+The wall time of a run held to two cores is about its CPU time, since signoff runs as many jobs as
+there are cores. A whole-driver run with the sequencer's counts as sources spends about 1.2 s
+reading the netlist and 2.8 s in its operating point (1887 Newton iterations at tt: dynamic gmin
+stepping fails, true gmin stepping then converges) before its transient starts.
