@@ -247,7 +247,7 @@ cuts, on commit 9f759d8 held to two cores (`taskset -c 6,7`), `.ci/run` took 936
 | comp | 3 | 158 |
 | trim | 10 | 117 |
 | sleep | 1 | 114 |
-| every other bench, fault and layout step | 113 | 359 |
+| every other bench, fault and layout step | 119 | 359 |
 | all tool runs | 2157 | 9201 |
 
 The wall time of a run held to two cores is about its CPU time, since signoff runs as many jobs as
