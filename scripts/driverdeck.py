@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from scripts import rawfile
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,6 +47,8 @@ class Case:
     saved: list = field(default_factory=lambda: list(SAVED))
     stop: float | None = None
     logic: str = "cosim"             # cosim: the sequencer in Icarus; pwl: its counts as sources
+    recode: tuple | None = None      # (time, code): the trim code is written again at that time
+    step_network: bool = False       # the step's switch and capacitor even with no step (branches)
 
     @property
     def t_act(self):
@@ -82,12 +86,26 @@ def trim_sources(case):
                 points.append(f"{t0 + 5e-9:.9g} {level} {t0 + SWEEP_SLOT:.9g} {level}")
             level = "{vdd}" if (case.code >> bit) & 1 else "0"
             points.append(f"{T_ACT + 64 * SWEEP_SLOT + 5e-9:.9g} {level}")
+            points += recoded(case, bit)
             lines.append(f"V{name} {name}_src 0 PWL({' '.join(points)})")
+        elif case.recode:
+            level = "{vdd}" if (case.code >> bit) & 1 else "0"
+            lines.append(f"V{name} {name}_src 0 PWL(0 {level} {' '.join(recoded(case, bit))})")
         else:
             level = "{vdd}" if (case.code >> bit) & 1 else "0"
             lines.append(f"V{name} {name}_src 0 {level}")
         lines.append(f"R{name} {name}_src {name} 1k")
     return lines
+
+
+def recoded(case, bit):
+    """PWL points that take one trim bit from case.code to the code of case.recode, in 5 ns."""
+    if not case.recode:
+        return []
+    when, code = case.recode
+    old = "{vdd}" if (case.code >> bit) & 1 else "0"
+    new = "{vdd}" if (code >> bit) & 1 else "0"
+    return [f"{when:.9g} {old} {when + 5e-9:.9g} {new}"]
 
 
 def pwl_sequence(case):
@@ -180,6 +198,17 @@ def deck(case, netlist):
             f"Cstep step_top 0 {case.step_ff}f",
             "Rstep step_top 0 1e12",
         ]
+    elif case.step_network:
+        # no step: the switch stays open, so that a branch with a step has the same circuit, and
+        # its control has the same corners, so that a saved state holds the same breakpoints
+        on = act + case.step_delay
+        lines += [
+            f"Vstep step_ctl 0 PWL(0 0 {on:.9g} 0 {on + 10e-9:.9g} 0)",
+            "Sstep node step_top step_ctl 0 step_switch",
+            ".model step_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e14)",
+            "Cstep step_top 0 1f",
+            "Rstep step_top 0 1e12",
+        ]
     lines += case.extra
     saved = " ".join(case.saved if case.logic == "cosim" else
                      [v for v in case.saved if v not in ("v(valid)", "v(diag)", "v(armed)")] +
@@ -229,6 +258,105 @@ def run(case, workdir, timeout=900):
     return waves
 
 
+# SNAPSHOTS
+# A run of a pwl case can save its state (ngspice's snsave) at times before anything that its
+# branches change; a branch loads one of those states into its own deck (snload) and runs on from
+# there, without the operating point and what came before. A branch must differ from the run only
+# after the saved time and only in values (a source's waveform, a capacitor), never in its devices
+# or nodes, and it keeps the run's solver settings. A source's corners are breakpoints that ngspice
+# sets one ahead as it passes them, so a branch's sources need the run's corners (flat ones where
+# the run has no change), and a state is best saved at a corner, where a stop adds none. ngspice
+# saves no XSPICE state, so the cosim logic cannot branch, and it loads no KLU matrix, so these
+# decks keep the default solver. It lowers the case of the file names in its commands, so the
+# snapshots and a branch's circuit have lower-case names.
+
+def snapshot(name, index):
+    """File of the index-th state (from 1) that the run NAME saved."""
+    return f"{name.lower()}.{index}.snap"
+
+
+def saving_deck(text, name, save=(), start=None):
+    """Deck text that saves the state at each time in `save` as snapshot(name, 1), ...; with
+    start = (run, index), a script that loads the index-th state of the run into the circuit part
+    of the deck, written to NAME.cir (lower case), and runs on. Returns (text, circuit or None)."""
+    parts = re.split(r"(?m)^\.control$|^\.endc$", text)
+    if len(parts) != 3:
+        raise SimulationError(f"{name}: the deck has no single control block")
+    head, control, tail = parts
+    lines = control.split("\n")
+    tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise SimulationError(f"{name}: the deck has no single tran line to save or branch")
+    circuit = f"{name.lower()}.cir"
+    run = [f"snload {circuit} {snapshot(*start)}"] if start else []
+    run += [f"stop when time = {at:.9g}" for at in save]
+    run += ["resume"] if start else [lines[tran[0]]]
+    for k in range(1, len(save) + 1):
+        run += [f"snsave {snapshot(name, k)}", "resume"]
+    control = "\n".join(lines[:tran[0]] + run + lines[tran[0] + 1:])
+    if start is None:
+        return f"{head}.control{control}.endc{tail}", None
+    return f"*ng_script\n.control{control}quit\n.endc\n", head + ".end\n"
+
+
+def run_pwl(case, workdir, save=(), start=None, timeout=900):
+    """Simulate a pwl case in workdir and return its waveforms, saving its state at each time in
+    `save` (see snapshot()). With start = (run, index, departs) it is a branch: it starts from the
+    index-th state that the run saved, and departs from that run at `departs` (s) or later; its
+    waveforms then begin at the saved time."""
+    if case.logic != "pwl":
+        raise SimulationError(f"{case.name}: only a pwl case can save its state or branch")
+    workdir = Path(workdir)
+    for k in range(1, len(save) + 1):
+        (workdir / snapshot(case.name, k)).unlink(missing_ok=True)
+    text, circuit = saving_deck(deck(case, os.environ["SIGNOFF_NETLIST"]), case.name, save,
+                                start and start[:2])
+    if circuit is not None:
+        (workdir / f"{case.name.lower()}.cir").write_text(circuit)
+    log = ngspice(text, workdir, case.name, timeout=timeout)
+    if start is not None:
+        run, index, departs = start
+        if re.search(r"(?i)but got|size for vector|different version|no circuit|setup fncts",
+                     log):
+            raise SimulationError(f"{case.name}: the state that {run} saved did not load, "
+                                  "see its log")
+    saved = len(re.findall(r"(?m)^Snapshot saved to ", log))
+    if saved != len(save):
+        raise SimulationError(f"{case.name}: ngspice saved {saved} of {len(save)} states, "
+                              "see its log")
+    waves = rawfile.read(workdir / f"{case.name}.raw")
+    waves["v(diag)"] = waves["v(comp)"]
+    if waves["time"][-1] < 0.999 * case.t_stop:
+        raise SimulationError(f"{case.name}: the run stopped at {waves['time'][-1]:g} s")
+    if start is not None:
+        saved_at = branch_start(rawfile.read(workdir / f"{run}.raw")["time"], waves["time"])
+        if saved_at > departs * (1 + 1e-9):
+            raise SimulationError(f"{case.name}: the state of {run} was saved at {saved_at:g} s, "
+                                  f"after {departs:g} s where the branch departs from it")
+    return waves
+
+
+def branch_start(run_times, branch_times):
+    """Time at which a branch's state was saved: the run's last time point before the branch's
+    first one (a branch's waveforms begin after the saved point)."""
+    run_times = np.asarray(run_times, dtype=float)
+    earlier = run_times[run_times < branch_times[0]]
+    if not earlier.size:
+        raise SimulationError("the branch begins before the run that it branches from")
+    return float(earlier[-1])
+
+
+def reading_of(waves, vdd):
+    """INT and VTH at the strobe's rising edge, and the diagnosis bit at the end of the run."""
+    from scripts import measure
+
+    t = waves["time"]
+    vint = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
+    vth = measure.value_at_edge(t, waves["v(xdut.vth)"], waves["v(stb)"], vdd / 2)
+    bit = measure.logic_level(waves["v(diag)"][-1], vdd)
+    return vint, vth, bit
+
+
 def strobe_reading(case, workdir, vdd):
     """INT and VTH at the strobe's rising edge, and the diagnosis bit at the end of the run."""
     from scripts import measure
@@ -241,14 +369,30 @@ def strobe_reading(case, workdir, vdd):
     return vint, vth, bit
 
 
-def trimmed(workdir, vdd, variant=0):
-    """Production trim of one die: cal mode at 10.0 V and 27 C, the sequencer's counts as sources."""
+def trimmed(workdir, vdd, variant=0, branches=False):
+    """Production trim of one die: cal mode at 10.0 V and 27 C, the sequencer's counts as sources.
+
+    With branches, the ladder sweep's run saves its state 1 us before act, and each code that the
+    search asks for is written there in a branch of that run, in place of a run of its own from
+    power-up."""
     from scripts import trim
 
+    saved = f"trim_v{variant}_32_1"
+    departs = T_ACT_CAL - 1e-6
+
     def simulate(code, sweep):
-        case = Case(f"trim_v{variant}_{code}_{int(sweep)}", vhv=trim.TRIM_VHV, variant=variant,
-                    cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP, logic="pwl")
-        return run(case, workdir)
+        if not branches:
+            case = Case(f"trim_v{variant}_{code}_{int(sweep)}", vhv=trim.TRIM_VHV,
+                        variant=variant, cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP,
+                        logic="pwl")
+            return run(case, workdir)
+        # the sweep's run writes code 32 again, so that its saved state holds the breakpoints
+        case = Case(saved if sweep else f"trim_v{variant}_{code}_0", vhv=trim.TRIM_VHV,
+                    variant=variant, cal=True, code=32, sweep=True, temp=trim.TRIM_TEMP,
+                    logic="pwl", recode=(departs, 32 if sweep else code))
+        if sweep:
+            return run_pwl(case, workdir, save=[departs])
+        return run_pwl(case, workdir, start=(saved, 1, departs))
 
     return trim.search(simulate, vdd, T_ACT, SWEEP_SLOT)
 

@@ -118,6 +118,46 @@ def flip_point(bit_at, start, step=3.0, resolution=1.5, limit=10):
     return 0.5 * (low + high)
 
 
+def flip_on_grid(bit_at, start, resolution=1.5, limit=20):
+    """Step at which bit_at(step) turns from 0 to 1, as the middle of the bracket between two
+    neighbours of the grid start + k resolution (steps below 0 taken as 0): gallop from the start
+    by 1, 2, 4 ... grid steps until the bit changes, then bisect on the grid. This is the bracket
+    that flip_point finds with a step of any whole number of resolutions, in two runs when the
+    flip lies within one resolution of the start, and in few more when it lies far."""
+    seen = {}
+
+    def at(k):
+        x = max(start + k * resolution, 0.0)
+        if k not in seen:
+            if len(seen) >= limit:
+                raise MeasureError(f"the bit did not change within {limit} runs of {start:.1f}")
+            seen[k] = int(bool(bit_at(x)))
+        return seen[k]
+
+    if start + resolution <= 0:
+        raise MeasureError(f"the search starts at {start:.1f}, below one resolution")
+    first = at(0)
+    direction = -1 if first else 1
+    near, reach = 0, 1
+    while True:
+        far = direction * reach
+        if at(far) != first:
+            break
+        if first and start + far * resolution <= 0:
+            raise MeasureError("the bit is 1 with no step at all")
+        near, reach = far, reach * 2
+    low, high = sorted((near, far))
+    if at(low) != 0 or at(high) != 1:
+        raise MeasureError("the bit falls as the step rises")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (max(start + low * resolution, 0.0) + max(start + high * resolution, 0.0))
+
+
 def flip_from_grid(steps, bits):
     """Step at which a bit read on a rising grid of steps turns from 0 to 1, as the middle of the
     bracket. The bits must be 0 up to the flip and 1 after it."""

@@ -4,7 +4,7 @@ import numpy as np
 
 CODES = 64
 REFERENCE_FF = 50.0
-AIM_FF = 2.0        # starting guess above the reference (design review R23)
+AIM_FF = 2.0        # range check aim above the reference (R23); the bit search ends apart from it
 TRIM_VHV = 10.0
 TRIM_TEMP = 27.0
 
@@ -39,6 +39,15 @@ def nearest_code(vint_reference, table):
     return code
 
 
+def start_code(vint_reference, table):
+    """The lowest code whose VTH lies above the reference, where a comparator without offset turns
+    to 0: the search starts there and needs two runs when the offset is within a code."""
+    table = np.asarray(table, dtype=float)
+    above = np.nonzero(table > vint_reference)[0]
+    code = int(above[0]) if above.size else CODES - 1
+    return min(max(code, 1), CODES - 2)
+
+
 def bits(code):
     """trim[5:0], MSB first."""
     if not 0 <= code < CODES:
@@ -60,7 +69,8 @@ def search(simulate, vdd, sweep_start, sweep_slot):
     t = waves["time"]
     table = ladder_table(t, waves["v(xdut.vth)"], sweep_start, sweep_slot)
     vint_reference = measure.value_at_edge(t, waves["v(xdut.int)"], waves["v(stb)"], vdd / 2)
-    code = nearest_code(vint_reference, table)
+    nearest_code(vint_reference, table)         # a monotonic table, and the reference in range
+    code = start_code(vint_reference, table)
 
     seen = {}
 
@@ -74,8 +84,8 @@ def search(simulate, vdd, sweep_start, sweep_slot):
             seen[code] = measure.logic_level(waves["v(diag)"][-1], vdd)
         return seen[code]
 
-    # gallop away from the estimate until the bit changes, then bisect: a code reads the
-    # reference as 1 below the threshold and as 0 above it
+    # gallop away from the start until the bit changes, then bisect: a code reads the reference
+    # as 1 below the threshold and as 0 above it. The answer does not depend on the start.
     first = bit(code)
     direction = -1 if first == 0 else 1
     near, step = code, 1

@@ -130,3 +130,40 @@ def test_flip_from_grid_rejects_bad_grids():
         measure.flip_from_grid([50, 45, 40], [0, 1, 1])
     with pytest.raises(measure.MeasureError):
         measure.flip_from_grid([40, 45], [0, 2])
+
+
+@pytest.mark.parametrize("true", [48.7, 50.2, 51.1, 52.9, 39.0, 60.5, 12.0, 88.8])
+def test_flip_on_grid_finds_the_bracket_of_the_gallop_and_bisection(true):
+    """The same bracket as flip_point galloping by twice the resolution and bisecting, whichever
+    side of the start the flip lies; two runs within one resolution, few more far away."""
+    start = 50.86
+    calls = []
+
+    def bit(x):
+        calls.append(x)
+        return x >= true
+
+    found = measure.flip_on_grid(bit, start, resolution=1.5)
+    assert found == pytest.approx(measure.flip_point(lambda x: x >= true, start, step=3.0,
+                                                     resolution=1.5, limit=40), abs=1e-9)
+    assert abs(found - true) <= 0.75
+    assert len(calls) == len(set(calls))
+    if abs(true - start) < 1.5:
+        assert len(calls) == 2
+    assert len(calls) <= 2 * np.log2(abs(true - start) / 1.5 + 1) + 2
+
+
+def test_flip_on_grid_known_answers():
+    assert measure.flip_on_grid(lambda x: x >= 50.0, 50.86) == pytest.approx(50.11)
+    assert measure.flip_on_grid(lambda x: x >= 52.0, 50.86) == pytest.approx(51.61)
+    assert measure.flip_on_grid(lambda x: x >= 0.5, 3.0, resolution=1.5) == pytest.approx(0.75)
+
+
+def test_flip_on_grid_fails_on_garbled_bits():
+    with pytest.raises(measure.MeasureError, match="did not change"):
+        measure.flip_on_grid(lambda x: False, 50.0, limit=8)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.flip_on_grid(lambda x: True, 5.0)
+    # a bit that reads 1 below the flip and 0 above it
+    with pytest.raises(measure.MeasureError):
+        measure.flip_on_grid(lambda x: x < 45.0, 50.0)

@@ -73,3 +73,55 @@ def test_bits_are_msb_first():
     assert trim.bits(25) == [0, 1, 1, 0, 0, 1]
     with pytest.raises(trim.TrimError):
         trim.bits(64)
+
+
+def test_start_code_is_the_lowest_code_above_the_reference():
+    assert trim.start_code(0.3375, LADDER) == 24          # 0.340 V, the first above 0.3375 V
+    assert trim.start_code(0.3400, LADDER) == 25          # strictly above
+    assert trim.start_code(0.0, LADDER) == 1              # the ends are left for the range check
+    assert trim.start_code(9.0, LADDER) == 62
+
+
+def counting(simulate):
+    codes = []
+
+    def counted(code, sweep):
+        if not sweep:
+            codes.append(code)
+        return simulate(code, sweep)
+    return counted, codes
+
+
+@pytest.mark.parametrize("offset", [-0.045, -0.012, -0.004, 0.0, 0.004, 0.012, 0.045])
+def test_the_code_does_not_depend_on_the_start(offset):
+    """The search from the code nearest 2 fF above the reference (as before) and from the lowest
+    code above it end on the same code, the lowest one that reads the reference as 0."""
+    found = {}
+    for start in (trim.nearest_code, trim.start_code):
+        original = trim.start_code
+        trim.start_code = start
+        try:
+            found[start.__name__] = trim.search(fake(0.3375, offset=offset), VDD, START, SLOT)
+        finally:
+            trim.start_code = original
+    codes = {name: result["code"] for name, result in found.items()}
+    assert codes["nearest_code"] == codes["start_code"]
+    expected = int(np.argmax(LADDER + offset > 0.3375))
+    assert codes["start_code"] == expected
+
+
+@pytest.mark.parametrize("offset,runs", [(0.004, 2), (-0.004, 2), (0.0, 2), (0.012, 4),
+                                         (-0.012, 2)])
+def test_two_runs_when_the_offset_is_within_a_code(offset, runs):
+    simulate, codes = counting(fake(0.3375, offset=offset))
+    trim.search(simulate, VDD, START, SLOT)
+    assert len(codes) == runs
+
+
+def test_a_garbled_reading_of_the_reference_fails():
+    """A cal run whose INT does not repeat the sweep's reading of the reference stops the search."""
+    def simulate(code, sweep):
+        return waveforms(0.3375 if sweep else 0.3500, lambda k: LADDER[k], sweep, code,
+                         int(0.3375 > LADDER[code]))
+    with pytest.raises(trim.TrimError, match="reference reads"):
+        trim.search(simulate, VDD, START, SLOT)

@@ -25,6 +25,25 @@ Failures met while building the driver, each with its cause and the fix that wen
   that code, gallops away until the comparator's bit changes and bisects, so the comparator's own
   offset is trimmed out with the rest. A few samples still run out of range at code 1.
 
+- **Threshold bench time (design review R32).** A whole-driver pwl run costs about 7 s of CPU at
+  tt: 1.2 s to read the kit and the cells, 0.5 s for the operating point, 2.2 s for the wake-up
+  after en, and the rest for act, blanking, integration and the comparator's decision; the trim's
+  sweep run costs 19 s, half of it in the 65 code changes. The threshold bench now saves the
+  state of a run with ngspice's snsave and runs the other cases of the die on from it (snload):
+  the trim's codes from 1 us before act in cal mode, each step from where the step switches in,
+  and the 5 pF routing from the 0.5 pF run's state where act rises (the node sits at 0.1 mV until
+  then). A branch reads the same as its deck run from the start within 0.1 uV, with and without
+  mismatch, and a code written 1 us before act gives the bit and INT (within 1 uV) of a run that
+  holds it from power-up. The trim starts its bit search at the lowest code above the reference, where a
+  comparator without offset turns, which takes two runs when the offset is within a code; the
+  flip is searched on the same 1.5 fF grid from the linear reading, galloping by doubling grid
+  steps, which takes two runs where the 3 fF gallop took three. The figures are those of the
+  searches before. A larger time step moves them: behind 5 pF the stuck reading is 53.6 mV with
+  the 0.5 us step, 54.2 mV with 0.1 us and 43.7 mV with 2 us, because SN settles through blanking
+  and integration; only the cal wait before act could take 5 us, for 7% of the sweep's run. KLU
+  saves a quarter of a run but cannot load a saved state (ngspice sets up the matrix for its
+  default solver there), so these decks keep the default. A sample now costs about 65 s of CPU.
+
 ## Sense node settling (design review R16)
 
 The sense loop holds SN at VR while M1 sources the actuation current, and it must leave SN within
