@@ -42,7 +42,8 @@ Failures met while building the driver, each with its cause and the fix that wen
   the 0.5 us step, 54.2 mV with 0.1 us and 43.7 mV with 2 us, because SN settles through blanking
   and integration; only the cal wait before act could take 5 us, for 7% of the sweep's run. KLU
   saves a quarter of a run but cannot load a saved state (ngspice sets up the matrix for its
-  default solver there), so these decks keep the default. A sample now costs about 65 s of CPU.
+  default solver there), so these decks keep the default. The nominal die and two samples at
+  tt took 325 s of CPU in place of 796 s, with the same figures within 0.002 fF.
 
 ## Sense node settling (design review R16)
 
