@@ -56,7 +56,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    result = driverdeck.trimmed(workdir, vdd, branches=True)
+    result = driverdeck.trimmed(workdir, vdd)
     code = result["code"]
     print(f"trim code {code}", file=sys.stderr)
 

@@ -369,23 +369,17 @@ def strobe_reading(case, workdir, vdd):
     return vint, vth, bit
 
 
-def trimmed(workdir, vdd, variant=0, branches=False):
+def trimmed(workdir, vdd, variant=0):
     """Production trim of one die: cal mode at 10.0 V and 27 C, the sequencer's counts as sources.
 
-    With branches, the ladder sweep's run saves its state 1 us before act, and each code that the
-    search asks for is written there in a branch of that run, in place of a run of its own from
-    power-up."""
+    The ladder sweep's run saves its state 1 us before act, and each code that the search asks for
+    is written there in a branch of that run, in place of a run of its own from power-up."""
     from scripts import trim
 
     saved = f"trim_v{variant}_32_1"
     departs = T_ACT_CAL - 1e-6
 
     def simulate(code, sweep):
-        if not branches:
-            case = Case(f"trim_v{variant}_{code}_{int(sweep)}", vhv=trim.TRIM_VHV,
-                        variant=variant, cal=True, code=code, sweep=sweep, temp=trim.TRIM_TEMP,
-                        logic="pwl")
-            return run(case, workdir)
         # the sweep's run writes code 32 again, so that its saved state holds the breakpoints
         case = Case(saved if sweep else f"trim_v{variant}_{code}_0", vhv=trim.TRIM_VHV,
                     variant=variant, cal=True, code=32, sweep=True, temp=trim.TRIM_TEMP,
