@@ -8,8 +8,9 @@ $(error the project path $(CURDIR) holds capital letters, which ngspice lowercas
 endif
 OSDI   := build/osdi/actuator.osdi build/osdi/mintrip_model.osdi
 SEQ    := build/seq/mintrip_seq.vvp
+GATES  := build/seq/mintrip_seq_gates.spice
 
-.PHONY: all layout layout-png gates test demo signoff crossings model-sweep clean
+.PHONY: all layout layout-png gates gates-sim test demo signoff crossings model-sweep clean
 
 LAYOUT_CELLS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
@@ -34,13 +35,17 @@ $(SEQ): rtl/mintrip_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# the sequencer through the stock OpenROAD flow, and its powered netlist for the sleep bench
-gates: build/flow/mintrip_seq_final.v
+# the sequencer through the stock OpenROAD flow, its powered netlist, and that netlist on the kit's
+# cell subcircuits for the gate-level benches
+gates: build/flow/mintrip_seq_final.v $(GATES)
 
 build/flow/mintrip_seq_final.v: rtl/mintrip_seq.sv flow/config.mk flow/constraint.sdc \
 		flow/powered_netlist.tcl flow/run.sh
 	flow/run.sh build/flow
 	cp build/flow/results/sky130hd/mintrip_seq/base/6_final_pwr.v $@
+
+$(GATES): build/flow/mintrip_seq_final.v scripts/gates_spice.py
+	$(PYTHON) scripts/gates_spice.py $< -o $@
 
 # the layout pictures in doc/, through KLayout's Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -77,6 +82,15 @@ model-sweep: all
 	mkdir -p build/model_sweep
 	signoff sim signoff/mintrip.toml model_sweep_long --corner tt,ss_cold,ff_hot -j 3 \
 		--out build/model_sweep/run 2>&1 | tee build/model_sweep/run.log
+
+# the routed sequencer at transistor level, outside CI (about 900 CPU s a corner for the reset,
+# 1150 s for the sleep): its reset from VDDS at 0 V at every corner, and the sleep current at ff_hot
+gates-sim: all gates
+	mkdir -p build/gates
+	signoff sim signoff/gates.toml seq_reset --corner tt,ss_cold,ff_hot -j 3 \
+		--out build/gates/reset 2>&1 | tee build/gates/reset.log
+	signoff sim signoff/gates.toml sleep_gates --corner ff_hot \
+		--out build/gates/sleep 2>&1 | tee build/gates/sleep.log
 
 clean:
 	rm -rf build

@@ -221,6 +221,34 @@ tt and ss_cold and 17 mV at ff_hot, almost all of it the comparator's offset mul
   and 0.149 ns of hold slack, with no routing DRC or antenna violation (flow bench, commit
   f9474b6). The routed block is 62.9 um square with 221 cells, 40 of them flip-flops.
 
+## Sequencer at transistor level (design review R3)
+
+`scripts/gates_spice.py` writes the routed netlist of `make gates` on the kit's sky130_fd_sc_hd
+cell subcircuits (221 cells, 2597 devices), and `make gates-sim` runs it behind the VDDS header in
+`signoff/gates.toml`: the reset from VDDS at 0 V at every corner, and the sleep current at ff_hot.
+It stays out of CI for its time. The whole-driver benches run the same RTL in Icarus.
+
+- **Flip-flops changed state between clock edges.** With the gates on transistors and no XSPICE
+  device in the deck, ngspice keeps trtol=7, and its default charge tolerance of 10 fC is above
+  the charge of the cells' internal nodes (the kit's cell netlists carry no junction areas). The
+  gates armed one or two cycles early, or never. A first cut squared every input through XSPICE
+  bridges, which worked only because XSPICE devices set trtol=1, and put ideal elements between
+  the analog blocks and the logic. The bridges are gone, and both decks take
+  `chgtol=1e-16 trtol=1`, with which the gates arm at the RTL's count (POR_N at 7.22 us, armed
+  at 11.5 and 22.5 us at tt). That costs about 600 time points for each clocked microsecond.
+- **Reset from VDDS at 0 V.** VDD ramps with en low, en rises, falls once the sequencer holds
+  armed, and rises again. In runs on commit cfdd976 of the work (`signoff sim signoff/gates.toml
+  seq_reset`), no output rose above VDD/2 before armed (highest 0.54 to 0.63 V), armed came
+  5.5 us after en at tt and ff_hot and 6.5 us at ss_cold at both wakes, every trim bit was right,
+  and VDDS sat at 0.015 to 0.018 mV asleep, for 800 to 940 CPU s a corner.
+- **Sleep after a short actuation.** The gate-level sleep deck releases act before blanking ends
+  and lets en fall at 20 us, so that the clock stops. Its current at ff_hot does not settle: 148 nA
+  at 200 to 220 us, 266 nA at 400 to 420 us and 359 nA at 480 to 500 us, 311 nA on average over
+  400 to 500 us (1146 CPU s). The same timeline with the sequencer in Icarus reads 315 nA, so the
+  gates add a few nA at most, and some node on the VHV side drifts after a short actuation. The
+  sleep bench, after a whole actuation, reads 142 nA. The cause is not found, and both items are
+  listed in `signoff/pending`.
+
 ## Driver model
 
 - **INT carries more than Cint.** The model's working readings first came out 25 to 30 mV high.
