@@ -1,6 +1,7 @@
 PYTHON ?= python3
 OSDI   := build/osdi/actuator.osdi build/osdi/mintrip_model.osdi
 SEQ    := build/seq/mintrip_seq.vvp
+GATES  := build/seq/mintrip_seq_gates.spice
 
 .PHONY: all layout layout-png gates test demo signoff crossings model-sweep clean
 
@@ -8,7 +9,7 @@ LAYOUT_CELLS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: $(OSDI) $(SEQ) $(GDS)
+all: $(OSDI) $(SEQ) $(GDS) gates
 
 layout: $(GDS)
 
@@ -27,13 +28,17 @@ $(SEQ): rtl/mintrip_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# the sequencer through the stock OpenROAD flow, and its powered netlist for the sleep bench
-gates: build/flow/mintrip_seq_final.v
+# the sequencer through the stock OpenROAD flow, its powered netlist, and that netlist on the kit's
+# cell subcircuits for the sleep and reset benches
+gates: build/flow/mintrip_seq_final.v $(GATES)
 
 build/flow/mintrip_seq_final.v: rtl/mintrip_seq.sv flow/config.mk flow/constraint.sdc \
 		flow/powered_netlist.tcl flow/run.sh
 	flow/run.sh build/flow
 	cp build/flow/results/sky130hd/mintrip_seq/base/6_final_pwr.v $@
+
+$(GATES): build/flow/mintrip_seq_final.v scripts/gates_spice.py
+	$(PYTHON) scripts/gates_spice.py $< -o $@
 
 # the layout pictures in doc/, through KLayout's Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
