@@ -4,9 +4,7 @@ RVHV vhv_src vhv 10
 RVDD vdd_src vdd 1
 
 * HOST
-Vclk clk_pulse 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
-Bclk clk_src 0 V = v(clk_pulse) * v(clk_gate) / {vdd}
-Rclk clk_src clk 1k
+Xclk clk_gate clk mintrip_host_clock
 Ren en_src en 1k
 Vrst rst_src 0 {vdd}
 Rrst rst_src rst_n 1k

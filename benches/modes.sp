@@ -1,5 +1,7 @@
 mintrip modes: sleep with the clock stopped and MB on, quick re-wake, act too early
 .option method=gear
+* KLU factors this matrix in less time than Sparse 1.3
+.option klu
 .include spice/mintrip_analog.spice
 .include benches/mintrip_seq_cosim.inc
 .param cpar=5p variant=0
@@ -15,9 +17,12 @@ Ven en_src 0 PWL(0 0 2u 0 2.005u {vdd} 260u {vdd} 260.005u 0 262u 0 262.005u {vd
 Vact act_src 0 PWL(0 0 20u 0 20.005u {vdd} 258u {vdd} 258.005u 0 273u 0 273.005u {vdd}
 + 600u {vdd} 600.005u 0 620u 0 620.005u {vdd})
 
-.save v(out) v(drv) v(rel) v(byp) v(guard) v(armed) v(valid) v(diag) v(xdut.int) v(vdds)
+.save v(out) v(drv) v(rel) v(byp) v(guard) v(valid) v(diag)
 .control
-tran 0.1u 850u 0 0.5u
+* steps of at most 0.05 us: the release timer integrates IG's 5 nA over 200 us, and against a run at
+* 0.02 us it read 0.18 us short with 0.5 us or 0.1 us, 0.01 us with 0.05 us, as with the former
+* analog clock, whose 5 ns edges held the steps short
+tran 0.1u 850u 0 0.05u
 meas tran out_asleep_v find v(out) at=262u
 meas tran stale_drv_v max v(drv) from=262u to=272u
 meas tran stale_byp_v max v(byp) from=262u to=272u

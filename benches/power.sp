@@ -1,5 +1,7 @@
 mintrip armed power with the output high
 .option method=gear
+* KLU factors this matrix in less time than Sparse 1.3
+.option klu
 .include spice/mintrip_analog.spice
 .include benches/mintrip_seq_cosim.inc
 .param cpar=5p variant=0

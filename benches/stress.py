@@ -41,8 +41,10 @@ def main():
                     if n != "0"})
 
     case = driverdeck.Case("stress", vhv=vhv, variant=0, cpar_pf=5.0, code=32,
-                           sources=sources(vhv), stop=STOP,
-                           saved=[f"v({n})" for n in nodes] + ["v(out)", "v(valid)", "v(guard)"])
+                           sources=sources(vhv), stop=STOP, saved=[f"v({n})" for n in nodes],
+                           # no integral here: the largest Vgs read 4.5444 V with 0.5 us steps,
+                           # 4.5454 V with 0.1 us and 4.5446 V with 0.02 us at tt
+                           max_step="0.5u")
     waves = driverdeck.run(case, workdir, timeout=1800)
 
     worst, where, when = 0.0, "", 0.0

@@ -1,5 +1,7 @@
 mintrip timing: wake-up to armed, actuation to a valid diagnosis
 .option method=gear
+* KLU factors this matrix in less time than Sparse 1.3
+.option klu
 .include spice/mintrip_analog.spice
 .include benches/mintrip_seq_cosim.inc
 .param cpar=5p variant=0
@@ -13,7 +15,9 @@ Vact act_src 0 PWL(0 0 20u 0 20.005u {vdd})
 
 .save v(en) v(act) v(armed) v(valid)
 .control
-tran 0.1u 245u 0 0.2u
+* both figures are edges of the sequencer's outputs, which set their own breakpoints: the same
+* to the last digit at 0.5 us as at 0.1 us and at 0.02 us
+tran 0.1u 245u 0 0.5u
 meas tran t_en when v(en)=0.8 rise=1
 meas tran t_armed when v(armed)=0.8 rise=1
 meas tran t_act when v(act)=0.8 rise=1

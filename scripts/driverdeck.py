@@ -20,8 +20,7 @@ T_ACT = 15e-6          # act rises, once armed
 T_ACT_CAL = 400e-6     # cal: SN starts near VHV after a wake and must sit at VR before the reference
 T_CYCLE = 222e-6       # act to valid, with two cycles to spare
 SWEEP_SLOT = 2e-6      # ladder sweep: one code each slot
-SAVED = ["v(xdut.int)", "v(xdut.vth)", "v(xdut.sn)", "v(out)", "v(stb)", "v(valid)", "v(diag)",
-         "v(armed)"]
+SAVED = ["v(xdut.int)", "v(xdut.vth)", "v(stb)", "v(valid)", "v(diag)", "v(armed)"]
 
 
 class SimulationError(RuntimeError):
@@ -45,6 +44,7 @@ class Case:
     saved: list = field(default_factory=lambda: list(SAVED))
     stop: float | None = None
     logic: str = "cosim"             # cosim: the sequencer in Icarus; pwl: its counts as sources
+    max_step: str | None = None      # None: 0.1u co-simulated, 0.5u with the counts (see deck)
 
     @property
     def t_act(self):
@@ -128,6 +128,18 @@ def pwl_sequence(case):
 
 def deck(case, netlist):
     act = case.t_act
+    # the sequencer's clock: the include's digital 1 MHz clock, or sources["clk"] through 1 kohm
+    # and the sequencer's input threshold; the pwl logic has none, as an XSPICE device would
+    # lower trtol to 1 for the whole deck
+    if case.logic != "cosim":
+        clock = []
+    elif "clk" in case.sources:
+        clock = ["Vclk clk_src 0 " + case.sources["clk"], "Rclk clk_src clk_in 1k",
+                 ".model clk_in_bridge adc_bridge(in_low=0.7 in_high=1.1 rise_delay=1n"
+                 " fall_delay=1n)",
+                 "Aclk_in [clk_in] [clk] clk_in_bridge"]
+    else:
+        clock = ["Vclk_gate clk_gate 0 {vdd}", "Xclk clk_gate clk mintrip_host_clock"]
     lines = [
         f"mintrip driver case {case.name}",
         header(case.vhv, case.temp),
@@ -137,6 +149,8 @@ def deck(case, netlist):
         "",
         "* The comparator's floating tail rings under the trapezoidal rule.",
         ".option method=gear",
+        "* KLU factors this matrix in less time than Sparse 1.3",
+        ".option klu",
         "",
         "* SUPPLIES",
         "VVHV vhv_src 0 " + case.source("vhv", "{vhv}"),
@@ -145,9 +159,7 @@ def deck(case, netlist):
         "RVDD vdd_src vdd 1",
         "",
         "* HOST",
-        "Vclk clk_src 0 " + case.source(
-            "clk", "PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)" if case.logic == "cosim" else "0"),
-        "Rclk clk_src clk 1k",
+        *clock,
         "Ven en_src 0 " + case.source("en", f"PWL(0 0 {T_EN:.9g} 0 {T_EN + 5e-9:.9g} {{vdd}})"),
         "Ren en_src en 1k",
         "Vrst rst_src 0 {vdd}",
@@ -184,11 +196,17 @@ def deck(case, netlist):
     saved = " ".join(case.saved if case.logic == "cosim" else
                      [v for v in case.saved if v not in ("v(valid)", "v(diag)", "v(armed)")] +
                      ["v(comp)"])
+    # INT integrates the sense current through the window, and the step there sets its error:
+    # against a run at 0.02 us, 0.5 us steps read a stuck actuator at 5 pF 4.6 mV high and the
+    # working one 10 to 14 mV low. The analog clock's 5 ns edges used to hold the co-simulated cases' steps
+    # near 0.2 us; at 0.1 us they read as close to the fine run as they did then. The counts as
+    # sources keep 0.5 us, with which the trim and the threshold benches were taken.
+    max_step = case.max_step or ("0.1u" if case.logic == "cosim" else "0.5u")
     lines += [
         "",
         f".save {saved}" if saved != "all" else "",
         ".control",
-        f"tran 0.1u {case.t_stop:.9g} 0 0.5u",
+        f"tran 0.1u {case.t_stop:.9g} 0 {max_step}",
         "set filetype=binary",
         f"write {case.name}.raw {saved}",
         ".endc",

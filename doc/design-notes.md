@@ -6,12 +6,24 @@ Failures met while building the driver, each with its cause and the fix that wen
 
 - **Time reversal in the Icarus co-simulation.** We moved the 1 MHz clock into the event domain
   (`d_osc`) to save the analog solver the time steps at its edges, which halved a run. Icarus
-  then reported time reversals, because the event queue ran ahead of analog time points that the
-  solver later rejected. The clock is again an analog source read through `adc_bridge`, so every
-  event falls on an accepted time point. A whole-driver actuation costs about 40 s, so the
-  threshold bench, which needs ten runs for each of 30 mismatch samples, drives the sequencer's
-  outputs from sources at the sequencer's own counts (35 and 215 cycles), and the diagnosis,
-  timing, power, sleep, stress and modes benches keep the sequencer in Icarus.
+  then reported time reversals: an analog step crossed a clock edge, d_cosim ran the sequencer to
+  the edge, an output changed, ngspice took the step back to the edge, and when it then rejected
+  the shorter step (first order, after the cut) Icarus stood ahead of the analog time. The clock
+  went back to an analog source read through `adc_bridge`, whose 5 ns edges cost 15 time points
+  each, 30 a cycle, and made a co-simulated actuation four times one with the counts as sources
+  (design review R32). The clock is now digital again (`mintrip_host_clock` in
+  `benches/mintrip_seq_cosim.inc`), and an XSPICE `triangle` at the same phase puts a temporary
+  breakpoint on each rising edge, so that no analog step crosses one. A temporary breakpoint
+  drops the order for one step but leaves the step alone, where a source's breakpoint cuts the
+  next step to a tenth. No run since reports a reversal. The analog clock's edges had also held
+  the steps near 0.2 us all through, and INT's error against a run at 0.02 us depends on the step
+  (section "Numerical error of INT"), so the co-simulated decks take steps of at most 0.1 us
+  (0.05 us in `modes`, for the release timer; 0.5 us in `timing` and `stress`, whose figures are
+  edges and peaks that read the same). A co-simulated actuation takes about 19 s of CPU where it
+  took 40 s, one with the counts as sources about 8 s. The threshold bench, which needs ten runs
+  for each of 30 mismatch samples, still drives the sequencer's outputs from sources at the
+  sequencer's own counts (35 and 215 cycles); the diagnosis, timing, power, sleep, stress and
+  modes benches keep the sequencer in Icarus.
 - **Ladder sweep cut one code short.** The trim search sweeps all 64 codes before the cal-mode
   actuation, and the return to the search's starting code fell on the last slot, so code 63 read
   as code 32 and the table was not monotonic. The sweep now has a 65th slot for the return.
@@ -24,6 +36,39 @@ Failures met while building the driver, each with its cause and the fix that wen
   the comparator disagreed by 10 to 100 mV, so 23 of 30 samples failed. The search now starts from
   that code, gallops away until the comparator's bit changes and bisects, so the comparator's own
   offset is trimmed out with the rest. A few samples still run out of range at code 1.
+
+## Numerical error of INT (design review R32)
+
+INT integrates nanoamperes mirrored from a sense loop whose nodes sit near VHV, where ngspice's
+default relative tolerance (1e-3) allows about 9 mV of Newton error on G, and the actuator's
+pull-in moves the plate in a few microseconds. INT's reading therefore depends on the time steps.
+Each diagnosis case at tt was run again with steps of at most 0.02 us and reltol 1e-4 (which agree
+with steps of 0.02 us at reltol 1e-3 to 0.03 mV); INT at the strobe in mV:
+
+| VHV, routing | variant | 0.02 us | analog clock, 0.5 us | digital clock, 0.1 us |
+|---|---|---|---|---|
+| 10 V, 0.5 pF | working | 598.58 | 595.9 | 594.8 |
+| 10 V, 0.5 pF | stuck-up, stuck-down | 20.37, 20.76 | 20.4, 20.8 | 20.4, 20.8 |
+| 10 V, 5 pF | working | 638.33 | 627.7 | 627.9 |
+| 10 V, 5 pF | stuck-up, stuck-down | 54.39, 59.80 | 54.2, 59.6 | 54.6, 60.0 |
+| 8 V, 0.5 pF | working | 483.99 | 480.9 | 479.6 |
+| 8 V, 0.5 pF | stuck-up, stuck-down | 19.58, 20.08 | 19.8, 20.3 | 19.8, 20.4 |
+| 8 V, 5 pF | working | 505.99 | 499.5 | 500.4 |
+| 8 V, 5 pF | stuck-up, stuck-down | 47.42, 51.62 | 47.3, 51.5 | 47.7, 52.0 |
+
+- The working actuator reads 3 to 11 mV low; the loss is made during the pull-in, and only short
+  steps there remove it (0.05 us: 4 mV at 10 V, 5 pF). reltol 1e-4 with 0.5 us steps takes twice
+  the time and still reads 7 mV low. The margin rows carry the same error, 3 to 11 mV against
+  figures printed to 0.01 mV, so two runs that differ only in their time steps (another linear
+  solver, another clock) differ by a few mV.
+- With 0.5 us steps and the digital clock, the stuck actuator at 5 pF read 4.6 mV high, from the
+  first microseconds of the window; the analog clock's edges had held the steps near 0.2 us. At
+  0.1 us both variants read as close to the fine run as with the analog clock.
+- Temporary breakpoints every 0.5 us (a `triangle` on both clock edges) made it worse, 17 mV low
+  at 10 V, 5 pF: each one drops the next step to first order. Only the rising edge has one.
+- The counts as sources (trim, drift, threshold) keep 0.5 us steps: with 0.25, 1 and 2 us the
+  working actuator's INT moves by up to 8 mV, none within 10 mV of the fine run, and no run takes
+  less time.
 
 ## Sense node settling (design review R16)
 
