@@ -144,7 +144,7 @@ def pwl_sequence(case):
     return lines
 
 
-def deck(case, netlist):
+def deck(case, netlist, klu=True):
     act = case.t_act
     # the sequencer's clock: the include's digital 1 MHz clock, or sources["clk"] through 1 kohm
     # and the sequencer's input threshold; the pwl logic has none, as an XSPICE device would
@@ -167,9 +167,7 @@ def deck(case, netlist):
         "",
         "* The comparator's floating tail rings under the trapezoidal rule.",
         ".option method=gear",
-        *(["* KLU factors this matrix in less time than Sparse 1.3. The pwl cases keep Sparse,",
-            "* because ngspice loads a saved state (snload) only into its default solver.",
-            ".option klu"] if case.logic == "cosim" else []),
+        *(["* KLU factors this matrix in less time than Sparse 1.3", ".option klu"] if klu else []),
         "",
         "* SUPPLIES",
         "VVHV vhv_src 0 " + case.source("vhv", "{vhv}"),
@@ -328,8 +326,9 @@ def run_pwl(case, workdir, save=(), start=None, timeout=900):
     workdir = Path(workdir)
     for k in range(1, len(save) + 1):
         (workdir / snapshot(case.name, k)).unlink(missing_ok=True)
-    text, circuit = saving_deck(deck(case, os.environ["SIGNOFF_NETLIST"]), case.name, save,
-                                start and start[:2])
+    # Sparse, not KLU: ngspice loads a saved state (snload) only into its default solver
+    text = deck(case, os.environ["SIGNOFF_NETLIST"], klu=False)
+    text, circuit = saving_deck(text, case.name, save, start and start[:2])
     if circuit is not None:
         (workdir / f"{case.name.lower()}.cir").write_text(circuit)
     log = ngspice(text, workdir, case.name, timeout=timeout)
