@@ -21,6 +21,7 @@ T_STROBE_COUNTS = 215
 T_ACT = 15e-6          # act rises, once armed
 T_ACT_CAL = 400e-6     # cal: SN starts near VHV after a wake and must sit at VR before the reference
 T_CYCLE = 222e-6       # act to valid, with two cycles to spare
+T_NOMINAL = 27.0       # the kit's TNOM, the only temperature at which a saved state loads right
 SWEEP_SLOT = 2e-6      # ladder sweep: one code each slot
 SAVED = ["v(xdut.int)", "v(xdut.vth)", "v(stb)", "v(valid)", "v(diag)", "v(armed)"]
 
@@ -323,6 +324,11 @@ def run_pwl(case, workdir, save=(), start=None, timeout=900):
     waveforms then begin at the saved time."""
     if case.logic != "pwl":
         raise SimulationError(f"{case.name}: only a pwl case can save its state or branch")
+    temp = case.temp if case.temp is not None else float(os.environ["SIGNOFF_TEMP"])
+    if start is not None and temp != T_NOMINAL:
+        # snload keeps the devices' parameters at TNOM, so away from 27 C a branch drifts to
+        # another VTH (6 mV at 85 C); the case runs whole from power-up instead
+        start = None
     workdir = Path(workdir)
     for k in range(1, len(save) + 1):
         (workdir / snapshot(case.name, k)).unlink(missing_ok=True)

@@ -79,3 +79,25 @@ def test_branch_runs_on_as_a_whole_run(tmp_path):
             branch[node], abs=1e-6)
     # the switch closed in the branch only: the saved run's C2 stays at its leakage level
     assert branch["v(b)"][-1] > 0.2 and run["v(b)"][-1] < 0.01
+
+
+@pytest.mark.parametrize("temp, branches", [(27.0, True), (85.0, False), (0.0, False)])
+def test_branch_only_at_nominal_temperature(monkeypatch, tmp_path, temp, branches):
+    decks = []
+
+    def ngspice(text, workdir, name, timeout=900):
+        decks.append(text)
+        return ""
+
+    t = np.linspace(0.0, 300e-6, 301)
+    waves = {"time": t, "v(comp)": np.zeros_like(t)}
+    monkeypatch.setattr(driverdeck, "ngspice", ngspice)
+    monkeypatch.setattr(driverdeck, "deck", lambda case, netlist, klu=True: deck(case.name, 1, 2))
+    monkeypatch.setattr(driverdeck, "branch_start", lambda run_times, times: 0.0)
+    monkeypatch.setattr(rawfile, "read", lambda path: dict(waves))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    case = driverdeck.Case("branch", vhv=10.0, logic="pwl", temp=temp, stop=250e-6)
+    driverdeck.run_pwl(case, tmp_path, start=("run", 1, 100e-6))
+    assert decks[0].startswith("*ng_script") == branches
+    assert ("snload" in decks[0]) == branches
