@@ -139,8 +139,11 @@ its long form (every trim code at both voltages). The datasheet has its curves.
 self-checking testbench of its own (`rtl/tb_mintrip_seq.sv`). `flow/run.sh` puts it through the
 stock OpenROAD flow on sky130hd with the slow and the fast library, and the `flow` bench times
 the routed block at each corner with a 5% derate. `make gates` writes its routed, powered gate
-netlist. The sleep bench still runs the sequencer in Icarus behind the header; the gate netlist
-at transistor level in that bench is open and listed in `signoff/pending`.
+netlist and that netlist on the kit's cell subcircuits, and `make gates-sim` runs it at
+transistor level behind the VDDS header (`signoff/gates.toml`, outside CI for its time): the reset
+from VDDS at 0 V at every corner, and the sleep current at ff_hot. The sleep bench in CI runs the
+sequencer in Icarus behind the header. The gate-level sleep run reads 311 nA after a short
+actuation, as the co-simulation does on the same timeline, and is listed in `signoff/pending`.
 
 ## Use
 
@@ -150,8 +153,11 @@ make test    # pytest, each drawn block's configuration, then signoff run signof
 ```
 
 Longer runs stay out of CI: `make crossings` runs each block's shortest bench at the crossing
-corners (results in `doc/corners.md`), `make model-sweep` runs the long sweep on the model, and
-`make layout-png` redraws the layout pictures. The datasheet is `doc/datasheet.md`.
+corners (results in `doc/corners.md`), `make model-sweep` runs the long sweep on the model,
+`make gates-sim` runs the sequencer's gate netlist at transistor level, and `make layout-png`
+redraws the layout pictures. `scripts/ci_cpu.sh` runs `.ci/run` on a clean clone and sums each
+bench's CPU time (the table is in `doc/design-notes.md`). The project path must be in lower
+case, because ngspice lowercases the co-simulation's image path; `make` refuses any other. The datasheet is `doc/datasheet.md`.
 
 `make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it on
 commit 7e68715 at tt, behind 1 Mohm and 5 pF, trim code 23: the working switch reads 0.500 V of INT

@@ -57,6 +57,16 @@ Failures met while building the driver, each with its cause and the fix that wen
   default solver there), so these decks keep the default. The nominal die and two samples at
   tt took 325 s of CPU in place of 796 s, with the same figures within 0.002 fF.
 
+- **Saved states away from 27 C.** In the first whole CI run with branches (commit 109a2ab),
+  `threshold_corners` moved from 42.5 to 47.4 fF behind 0.5 pF at ff_hot and from 59.5 to
+  55.8 fF at ss_cold, with the same trim code, while tt read as before. A branch loaded at
+  85 C started with VTH 4 mV low and settled 6 mV above the run it came from, and its bit
+  disagreed with a whole run of the same step (INT 307 mV against 338 mV at 46.6 fF). The same
+  branch at the ff corner and 27 C matched its whole run within 0.3 uV, so ngspice's snload
+  keeps the devices' parameters at TNOM. A branch at any other temperature now runs whole from
+  power-up. The trim is made at 27 C and the mismatch samples run at tt, so they keep their
+  branches, and only the threshold at ss_cold and ff_hot runs whole.
+
 ## Numerical error of INT (design review R32)
 
 INT integrates nanoamperes mirrored from a sense loop whose nodes sit near VHV, where ngspice's
