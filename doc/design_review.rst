@@ -30,7 +30,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Sleep current at ff 85 C: the sequencer's flip-flops leak 0.2 to 0.4 uA
      - major
      - the sequencer sits behind the VDDS header in ``mintrip_pwr``
-     - ``sleep`` with the header at transistor level: met, 121 nA at ff_hot; the sequencer's gate netlist behind it comes with the flow (listed)
+     - ``sleep`` with the header at transistor level and the sequencer in Icarus: met, 142.2 nA at ff_hot (CI run on f31508a); ``make gates-sim`` with the routed gate netlist at transistor level behind the header, outside CI for its time: its reset from VDDS at 0 V is right at every corner, and its sleep after a short actuation reads 311 nA, as the co-simulation does on that timeline (315 nA), so the gates add a few nA; open, listed (``gate_netlist_sleep``, ``sleep_after_short_actuation``)
    * - R4
      - Wake-up counted 8 cycles after a 2-flop synchroniser: 10 to 11 us at ss_cold
      - major
@@ -65,7 +65,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Bisection on the bit makes the threshold run take 73 to 146 min
      - minor
      - INT read at the strobe, linear in the step, starts a short search of the comparator's flip (3 fF gallop, 1.5 fF bisection)
-     - CI log prints the wall time: open: the whole run on commit 1256f7c took 6018 s (100 min) against the 30 min aim, with the 30-sample threshold, the whole-driver diagnosis at both voltages and the model bench's twelve transistor cases at every corner as the longest benches
+     - ``.ci/run`` prints its wall and CPU time: the threshold bench's dice run their codes and steps on from saved states (R32); open, see R32
    * - R11
      - A trim with a working switch attached aims at 146 fF and sticks at code 63
      - major
@@ -146,3 +146,8 @@ exists and still misses, or that the part comes later, and the item is listed in
      - minor
      - 10 Mohm divider, top switch driven one diode lower
      - ``bias`` (``hv_ok_slow``, ``hv_ok_fast``): met, 5.63 to 6.75 V over corners and crossings
+   * - R32
+     - CI on a 2-core machine: 8879 CPU s on commit 4840a5b (9367 s on 9f759d8 held to two cores, 4797 s of wall time) against the landing's 120 min and a 5000 CPU s budget
+     - major
+     - the trim and the threshold's steps run on from saved states (ngspice snload, at 27 C only, where it loads right), the trim's bit search starts where a comparator without offset turns, the flip is searched on the threshold's own grid, the host clock is an event-driven source, steps set by what each bench reads, KLU where no state is loaded
+     - ``scripts/ci_cpu.sh``, table in the design notes: open: 6127 CPU s and 1319 s of wall time on f31508a, run on six of the eight cores, where a bench that the cuts did not touch reads 25 to 55 % more CPU time than held to two cores
