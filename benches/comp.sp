@@ -100,7 +100,9 @@ alter vs1 dc = $&p1
 alter vs2 dc = $&p2
 alter vs3 dc = $&p3
 alter vs4 dc = $&p4
-tran 1n 5u
+* steps of at most 20 ns: against 1 ns steps (the default for a 1n print step) the decisions are
+* the same and decision_ns moves by 0.1 ns at most over tt, ss_cold and ff_hot, in 40 % of the time
+tran 1n 5u 0 20n
 meas tran tdec trig v(clk1) val=0.7 rise=2 targ v(q1) val=0.7 rise=1 td=2u
 let decision_ns = tdec * 1e9
 echo "decision_ns = $&decision_ns"
