@@ -10,8 +10,8 @@ from scripts import driverdeck, measure  # noqa: E402
 
 CPAR_PF = 0.5
 STEPS_FF = (0.0, 100.0)
-GALLOP_FF = 3.0
-RESOLUTION_FF = 1.0
+RESOLUTION_FF = 0.75    # the bracket of a 3 fF gallop bisected to 1 fF
+SEARCH_LIMIT = 12       # runs of the flip search
 CONDITIONS = {            # figure name: (VHV, temperature)
     "threshold_10v_27c_ff": (10.0, 27.0),
     "threshold_8v_27c_ff": (8.0, 27.0),
@@ -40,9 +40,11 @@ def main():
         # the leakage into INT move with temperature, so the bit itself is searched
         vth = readings[0][1]
         estimate = measure.threshold_ff(STEPS_FF, [r[0] for r in readings], vth + result["offset"])
-        threshold = measure.flip_point(
+        # the figure is the middle of the 0.75 fF bracket, on the grid from the estimate, in which
+        # the bit flips (the bracket that galloping by 3 fF and bisecting to 1 fF found before)
+        threshold = measure.flip_on_grid(
             lambda step: reading(workdir, vdd, code, vhv, temp, step)[2], estimate,
-            step=GALLOP_FF, resolution=RESOLUTION_FF)
+            resolution=RESOLUTION_FF, limit=SEARCH_LIMIT)
         print(f"{vhv:g} V, {temp:g} C: VTH {vth:.4f} V, linear {estimate:.2f} fF, "
               f"bit flips at {threshold:.2f} fF", file=sys.stderr)
         print(f"{figure} = {threshold:.3f}")
