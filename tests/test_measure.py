@@ -153,6 +153,16 @@ def test_flip_on_grid_finds_the_bracket_of_the_gallop_and_bisection(true):
     assert len(calls) <= 2 * np.log2(abs(true - start) / 1.5 + 1) + 2
 
 
+@pytest.mark.parametrize("true", [48.7, 50.2, 50.9, 51.1, 52.9, 39.0, 60.5])
+def test_flip_on_grid_finds_the_drift_bracket(true):
+    """The drift bench's search: a 0.75 fF grid gives the bracket of a 3 fF gallop bisected to
+    1 fF, which ends in brackets of 0.75 fF."""
+    start = 50.63
+    found = measure.flip_on_grid(lambda x: x >= true, start, resolution=0.75, limit=12)
+    assert found == pytest.approx(measure.flip_point(lambda x: x >= true, start, step=3.0,
+                                                     resolution=1.0, limit=40), abs=1e-9)
+
+
 def test_flip_on_grid_known_answers():
     assert measure.flip_on_grid(lambda x: x >= 50.0, 50.86) == pytest.approx(50.11)
     assert measure.flip_on_grid(lambda x: x >= 52.0, 50.86) == pytest.approx(51.61)
