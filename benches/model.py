@@ -20,7 +20,10 @@ SUPPLIES = (8.0, 10.0)
 CODE = 32
 WORKERS = 2
 
-# sense fixture: stuck behind 0.5 pF and 5 pF and working behind 0.5 pF, at each supply, INT held
+# The model is fitted on the sense fixture's legs (stuck behind 0.5 pF and 5 pF and working behind
+# 0.5 pF, at each supply, INT held) and judged on the whole driver's cases whose variant, routing
+# and supply no leg has: the stuck-down switch behind both routings and the working one behind 5 pF.
+# The cases that share a leg's conditions are printed beside them but judge nothing.
 LEGS = [(vhv, variant, cpar_pf) for vhv in SUPPLIES for variant, cpar_pf in ((1, 0.5), (1, 5.0),
                                                                             (0, 0.5))]
 INT_HELD = 0.1
@@ -410,6 +413,11 @@ def cases():
     return result
 
 
+def fitted(case):
+    """True for a case whose supply, variant and routing a fixture leg shares."""
+    return (case.vhv, case.variant, case.cpar_pf) in LEGS
+
+
 def transistors(case, workdir, vdd):
     # modeldeck.sequence gives the transistors the sequencer's counts as sources, as the model
     # has them, so that both see exactly the same timing; the driver deck's series resistor is
@@ -458,9 +466,10 @@ def main():
     for case in cases():
         vint_model, bit = modelled[case.name]
         error = (vint_model - readings[case.name]) * 1e3
-        print(f"{case.name}: INT {vint_model * 1e3:.2f} mV model, "
+        role = "fit" if fitted(case) else "judged"
+        print(f"{case.name} ({role}): INT {vint_model * 1e3:.2f} mV model, "
               f"{readings[case.name] * 1e3:.2f} mV transistors, diag {bit}", file=sys.stderr)
-        print(f"vint_error_mv = {abs(error):.3f}")
+        print(f"{'fit_error_mv' if fitted(case) else 'vint_error_mv'} = {abs(error):.3f}")
 
 
 def checked_main():
