@@ -112,6 +112,7 @@ def sense_deck(vhv):
         f"VIM intm 0 {INT_HELD}",
         "",
         ".option method=gear",
+        ".option klu",
         f".save {' '.join(saved)} i(vim) v(snm) v(vrm) v(xsm.g)",
         ".control",
         f"tran 0.1u {stop:.9g} 0 0.25u",
@@ -152,6 +153,7 @@ def integ_deck():
         "X0 int0 run vdd clk loaded",
         "",
         ".option method=gear",
+        ".option klu",
         f".save {' '.join(f'v(int{k})' for k in range(len(RAMPS) + 1))} "
         f"{' '.join(f'v(clamp{k})' for k in range(1, len(CLAMP_CURRENTS) + 1))}",
         ".control",
@@ -184,6 +186,7 @@ def ladder_deck():
         saved += [f"v(vth{k})", f"v(vr{k})"]
     stop = driverdeck.T_ACT + (trim.CODES + 1) * driverdeck.SWEEP_SLOT
     lines += [
+        ".option klu",
         f".save {' '.join(saved)}",
         ".control",
         f"tran 0.1u {stop:.9g} 0 0.5u",
