@@ -1,4 +1,6 @@
-mintrip drive bench: three level shifters, output stage and reference
+mintrip drive bench: level shifters, output stage and reference on the regulated sense node
+* KLU factors this matrix in less time than Sparse 1.3
+.option klu
 * SUPPLIES
 VDDS vdds 0 {vdd}
 RDD vdds vdd 10
@@ -6,17 +8,25 @@ VHVS vhvs 0 {vhv}
 RHV vhvs vhv 10
 
 * SEQUENCER SIGNALS
-* actuation: rel, drv_on 1 us later, byp at 217 us, release, rel 1 us after; then a cal cycle
-VREL relsrc 0 PWL(0 0 5u 0 5.005u {vdd} 261u {vdd} 261.005u 0)
-RREL relsrc rel 1k
-VDRV drvsrc 0 PWL(0 0 6u 0 6.005u {vdd} 260u {vdd} 260.005u 0)
-RDRV drvsrc ina 1k
-VBYP bypsrc 0 PWL(0 0 223u 0 223.005u {vdd} 260u {vdd} 260.005u 0)
-RBYP bypsrc inc 1k
-VARM armsrc 0 PWL(0 0 300u 0 300.005u {vdd} 351u {vdd} 351.005u 0)
+* cal cycle first, as the production trim runs after wake-up: keep low and int_run high with ref_arm,
+* ref_on 1 us later. Then an actuation: rel, drv_on 1 us later, keep low and int_run high 35 us after
+* drv_on, byp at 217 us, release, rel 1 us after.
+VARM armsrc 0 PWL(0 0 5u 0 5.005u {vdd} 56u {vdd} 56.005u 0)
 RARM armsrc arm 1k
-VRON ronsrc 0 PWL(0 0 301u 0 301.005u {vdd} 350u {vdd} 350.005u 0)
+VRON ronsrc 0 PWL(0 0 6u 0 6.005u {vdd} 55u {vdd} 55.005u 0)
 RRON ronsrc inb 1k
+VREL relsrc 0 PWL(0 0 65u 0 65.005u {vdd} 321u {vdd} 321.005u 0)
+RREL relsrc rel 1k
+VDRV drvsrc 0 PWL(0 0 66u 0 66.005u {vdd} 320u {vdd} 320.005u 0)
+RDRV drvsrc ina 1k
+VBYP bypsrc 0 PWL(0 0 283u 0 283.005u {vdd} 320u {vdd} 320.005u 0)
+RBYP bypsrc inc 1k
+VKEEP keepsrc 0 PWL(0 {vdd} 5u {vdd} 5.005u 0 56u 0 56.005u {vdd} 101u {vdd} 101.005u 0 321u 0 321.005u {vdd})
+RKEEP keepsrc keep 1k
+VRUN runsrc 0 PWL(0 0 5u 0 5.005u {vdd} 56u {vdd} 56.005u 0 101u 0 101.005u {vdd} 321u {vdd} 321.005u 0)
+RRUN runsrc run 1k
+VPD pdsrc 0 {vdd}
+RPD pdsrc pd_n 1k
 
 * LEVEL SHIFTERS
 VIA vhv vha 0
@@ -26,15 +36,47 @@ XA vha 0 ina gp mintrip_lshift
 XB vhb 0 inb gr mintrip_lshift
 XC vhc 0 inc gb mintrip_lshift
 
-* SENSE NODE
-* a PMOS diode from VHV with a 1 uA sink stands in for the sense mirror: it sources only, as M1 does
-XSD sn sn vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RSN sn 0 9meg
+* BIAS, SENSE AND INTEGRATOR
+* SN is held at VR by the sense block, as in the driver. IL feeds a 0.5 Mohm ladder and IG the
+* release timer's capacitor.
+XBIAS vdd vhv 0 pd_n nb nbc vr il ig hv_ok mintrip_bias
+XLD il 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
+XTM ig 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XSENSE vhv sn int vr nb nbc keep 0 sn mintrip_sense
+XINTEG int run 0 vdd mintrip_integ
 VIR sn snr 0
 
 * OUTPUT STAGE AND REFERENCE
 XO vhv sn gp gb rel out 0 vdd mintrip_out
 XR vhv snr gr arm 0 vdd mintrip_ref
+
+* REFERENCE AT THE OTHER SUPPLY
+* A second driver slice in cal, at 8.0 V where the corner sets 10.0 V and at 10.0 V where it sets
+* 8.0 V, so that the reference is read at both ends of the supply range at every corner.
+VHVS2 vhvs2 0 {vhv > 9 ? 8.0 : 10.0}
+RHV2 vhvs2 vhv2 10
+XBIAS2 vdd vhv2 0 pd_n nb2 nbc2 vr2 il2 ig2 hv_ok2 mintrip_bias
+XLD2 il2 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
+XTM2 ig2 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XSENSE2 vhv2 sn2 int2 vr2 nb2 nbc2 keep 0 sn2 mintrip_sense
+XINTEG2 int2 run 0 vdd mintrip_integ
+XA2 vhv2 0 0 gp2 mintrip_lshift
+XB2 vhv2 0 inb gr2 mintrip_lshift
+XC2 vhv2 0 0 gb2 mintrip_lshift
+XO2 vhv2 sn2 gp2 gb2 0 out2 0 vdd mintrip_out
+VIR2 sn2 snr2 0
+XR2 vhv2 snr2 gr2 arm 0 vdd mintrip_ref
+
+* CHARGE METERS
+* The current into each reference is integrated on 1 pF inside the simulation, so 1 V reads 1 pC.
+* meas integ over the saved points moved by 9 % between 20 ns and 2 ns maximum steps, where this
+* meter moves by under 0.1 %.
+BQ 0 qm I = time > 4u ? i(VIR) : 0
+CQ qm 0 1p
+RQ qm 0 1e15
+BQ2 0 qm2 I = time > 4u ? i(VIR2) : 0
+CQ2 qm2 0 1p
+RQ2 qm2 0 1e15
 
 * LOAD
 .model act_work actuator variant=0
@@ -45,17 +87,18 @@ NACT act 0 act_work
 .save v(vhv) v(vdd) v(sn) v(snr) v(out) v(act) v(rel) v(ina) v(inb) v(inc) v(arm) v(gp) v(gb) v(gr)
 .save i(VIA) i(VIB) i(VIC) i(VIR)
 .save v(xa.c1) v(xa.c2) v(xa.s) v(xb.c1) v(xb.c2) v(xb.s) v(xc.c1) v(xc.c2) v(xc.s)
-.save v(xo.ng) v(xr.top) v(xr.mid) v(xr.armb)
+.save v(xo.ng) v(xr.top) v(xr.mid) v(xr.armb) v(qm)
+.save v(vhv2) v(sn2) v(snr2) v(gr2) v(xr2.top) v(xr2.mid) v(xr2.armb) v(qm2)
 .save @m.xo.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xo.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
-tran 5n 360u 0 50n
+tran 5n 330u 0 50n
 
 * MN DELAY AND OVERLAP
 let half = 0.5*v(vdd)[0]
-meas tran trel when v(rel)=$&half fall=1 td=250u
-meas tran tng when v(xo.ng)=$&half rise=1 td=250u
+meas tran trel when v(rel)=$&half fall=1 td=310u
+meas tran tng when v(xo.ng)=$&half rise=1 td=310u
 let mn_delay_us = (tng - trel)*1e6
 echo "mn_delay_us = $&mn_delay_us"
 let imn = abs(@m.xo.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
@@ -65,8 +108,8 @@ let overlap_na = vecmax(both)*1e9
 echo "overlap_na = $&overlap_na"
 
 * SETTLED OUTPUT
-meas tran vout find v(out) at=255u
-meas tran vhvo find v(vhv) at=255u
+meas tran vout find v(out) at=315u
+meas tran vhvo find v(vhv) at=315u
 let out_err_mv = (vout - vhvo)*1e3
 echo "out_err_mv = $&out_err_mv"
 
@@ -74,12 +117,12 @@ echo "out_err_mv = $&out_err_mv"
 let clampa = v(vhv) - v(gp)
 let clampb = v(vhv) - v(gr)
 let clampc = v(vhv) - v(gb)
-meas tran clamp_v find clampa at=200u
-meas tran clamp_v find clampc at=250u
-meas tran clamp_v find clampb at=340u
-meas tran ia find i(VIA) at=200u
-meas tran ic find i(VIC) at=250u
-meas tran ib find i(VIB) at=340u
+meas tran clamp_v find clampa at=260u
+meas tran clamp_v find clampc at=310u
+meas tran clamp_v find clampb at=45u
+meas tran ia find i(VIA) at=260u
+meas tran ic find i(VIC) at=310u
+meas tran ib find i(VIB) at=45u
 let lshift_ua = ia*1e6
 echo "lshift_ua = $&lshift_ua"
 let lshift_ua = ic*1e6
@@ -88,21 +131,45 @@ let lshift_ua = ib*1e6
 echo "lshift_ua = $&lshift_ua"
 
 * TURN-OFF
-meas tran tdrv when v(ina)=$&half fall=1 td=250u
-meas tran toffa when clampa=0.5 fall=1 td=250u
-meas tran toffc when clampc=0.5 fall=1 td=250u
+meas tran tdrv when v(ina)=$&half fall=1 td=310u
+meas tran toffa when clampa=0.5 fall=1 td=310u
+meas tran toffc when clampc=0.5 fall=1 td=310u
 let gate_off_ns = (toffa - tdrv)*1e9
 echo "gate_off_ns = $&gate_off_ns"
 let gate_off_ns = (toffc - tdrv)*1e9
 echo "gate_off_ns = $&gate_off_ns"
 
 * REFERENCE CHARGE
-meas tran qref integ i(VIR) from=299u to=345u
-meas tran vtop find v(xr.top) at=345u
-let ref_charge_ff = qref/vtop*1e15
-echo "ref_charge_ff = $&ref_charge_ff"
-let vupper = abs(v(xr.top) - v(xr.mid))
-let mim_max_v = vecmax(vupper)
+* each reference's charge over the voltage it reached, at VHV and at the other supply; the MIM pair
+* alone, in series, is printed beside it
+let ctop = @c.xr.xct.c1[capacitance]
+let cmid = @c.xr.xcm.c1[capacitance]
+let ref_mim_ff = 1e15*ctop*cmid/(ctop + cmid)
+foreach k 1 2
+  if $k = 1
+    let sup = v(vhv)
+    let top = v(xr.top)
+    let meter = v(qm)
+  else
+    let sup = v(vhv2)
+    let top = v(xr2.top)
+    let meter = v(qm2)
+  end
+  meas tran ref_vhv_v find sup at=50u
+  meas tran q0 find meter at=4u
+  meas tran q1 find meter at=50u
+  meas tran vtop find top at=50u
+  let ref_charge_ff = 1e3*(q1 - q0)/vtop
+  echo "ref_vhv_v = $&ref_vhv_v"
+  echo "ref_charge_ff = $&ref_charge_ff"
+end
+echo "ref_mim_ff = $&ref_mim_ff"
+let vupper = vecmax(abs(v(xr.top) - v(xr.mid)))
+let vupper2 = vecmax(abs(v(xr2.top) - v(xr2.mid)))
+let mim_max_v = vupper
+if vupper2 > mim_max_v
+  let mim_max_v = vupper2
+end
 echo "mim_max_v = $&mim_max_v"
 
 * GATE-SOURCE STRESS
@@ -124,8 +191,10 @@ let vg16 = vecmax(abs(v(xo.ng)))
 let vg17 = vecmax(abs(v(gr) - v(snr)))
 let vg19 = vecmax(abs(v(xr.armb)))
 let vg20 = vecmax(abs(v(xr.armb) - v(xr.mid)))
+let vg21 = vecmax(abs(v(gr2) - v(snr2)))
+let vg22 = vecmax(abs(v(xr2.armb) - v(xr2.mid)))
 let vgs_max_v = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 15 16 17 19 20
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 15 16 17 19 20 21 22
   let vgk = vg$k
   if vgk > vgs_max_v
     let vgs_max_v = vgk
