@@ -9,21 +9,22 @@ RHV vhvs vhv 10
 
 * SEQUENCER SIGNALS
 * cal cycle first, as the production trim runs after wake-up: keep low and int_run high with ref_arm,
-* ref_on 1 us later. Then an actuation: rel, drv_on 1 us later, keep low and int_run high 35 us after
-* drv_on, byp at 217 us, release, rel 1 us after.
-VARM armsrc 0 PWL(0 0 5u 0 5.005u {vdd} 56u {vdd} 56.005u 0)
+* ref_on 1 us later, the strobe 180 us after ref_arm, ref_on low 2 us later and ref_arm after it.
+* Then an actuation: rel, drv_on 1 us later, keep low and int_run high 35 us after drv_on, the strobe
+* at 215 us, byp at 217 us, release, rel 1 us after.
+VARM armsrc 0 PWL(0 0 5u 0 5.005u {vdd} 188u {vdd} 188.005u 0)
 RARM armsrc arm 1k
-VRON ronsrc 0 PWL(0 0 6u 0 6.005u {vdd} 55u {vdd} 55.005u 0)
+VRON ronsrc 0 PWL(0 0 6u 0 6.005u {vdd} 187u {vdd} 187.005u 0)
 RRON ronsrc inb 1k
-VREL relsrc 0 PWL(0 0 65u 0 65.005u {vdd} 321u {vdd} 321.005u 0)
+VREL relsrc 0 PWL(0 0 195u 0 195.005u {vdd} 451u {vdd} 451.005u 0)
 RREL relsrc rel 1k
-VDRV drvsrc 0 PWL(0 0 66u 0 66.005u {vdd} 320u {vdd} 320.005u 0)
+VDRV drvsrc 0 PWL(0 0 196u 0 196.005u {vdd} 450u {vdd} 450.005u 0)
 RDRV drvsrc ina 1k
-VBYP bypsrc 0 PWL(0 0 283u 0 283.005u {vdd} 320u {vdd} 320.005u 0)
+VBYP bypsrc 0 PWL(0 0 413u 0 413.005u {vdd} 450u {vdd} 450.005u 0)
 RBYP bypsrc inc 1k
-VKEEP keepsrc 0 PWL(0 {vdd} 5u {vdd} 5.005u 0 56u 0 56.005u {vdd} 101u {vdd} 101.005u 0 321u 0 321.005u {vdd})
+VKEEP keepsrc 0 PWL(0 {vdd} 5u {vdd} 5.005u 0 188u 0 188.005u {vdd} 231u {vdd} 231.005u 0 451u 0 451.005u {vdd})
 RKEEP keepsrc keep 1k
-VRUN runsrc 0 PWL(0 0 5u 0 5.005u {vdd} 56u {vdd} 56.005u 0 101u 0 101.005u {vdd} 321u {vdd} 321.005u 0)
+VRUN runsrc 0 PWL(0 0 5u 0 5.005u {vdd} 188u {vdd} 188.005u 0 231u 0 231.005u {vdd} 451u {vdd} 451.005u 0)
 RRUN runsrc run 1k
 VPD pdsrc 0 {vdd}
 RPD pdsrc pd_n 1k
@@ -93,12 +94,13 @@ NACT act 0 act_work
 .save @m.xo.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
-tran 5n 330u 0 50n
+* steps of at most 100 ns: MN delay within 0.02 us and the charges within 0.01 fF of 20 ns steps
+tran 5n 460u 0 100n
 
 * MN DELAY AND OVERLAP
 let half = 0.5*v(vdd)[0]
-meas tran trel when v(rel)=$&half fall=1 td=310u
-meas tran tng when v(xo.ng)=$&half rise=1 td=310u
+meas tran trel when v(rel)=$&half fall=1 td=440u
+meas tran tng when v(xo.ng)=$&half rise=1 td=440u
 let mn_delay_us = (tng - trel)*1e6
 echo "mn_delay_us = $&mn_delay_us"
 let imn = abs(@m.xo.xmn.msky130_fd_pr__nfet_g5v0d10v5[id])
@@ -108,8 +110,8 @@ let overlap_na = vecmax(both)*1e9
 echo "overlap_na = $&overlap_na"
 
 * SETTLED OUTPUT
-meas tran vout find v(out) at=315u
-meas tran vhvo find v(vhv) at=315u
+meas tran vout find v(out) at=445u
+meas tran vhvo find v(vhv) at=445u
 let out_err_mv = (vout - vhvo)*1e3
 echo "out_err_mv = $&out_err_mv"
 
@@ -117,11 +119,11 @@ echo "out_err_mv = $&out_err_mv"
 let clampa = v(vhv) - v(gp)
 let clampb = v(vhv) - v(gr)
 let clampc = v(vhv) - v(gb)
-meas tran clamp_v find clampa at=260u
-meas tran clamp_v find clampc at=310u
+meas tran clamp_v find clampa at=390u
+meas tran clamp_v find clampc at=440u
 meas tran clamp_v find clampb at=45u
-meas tran ia find i(VIA) at=260u
-meas tran ic find i(VIC) at=310u
+meas tran ia find i(VIA) at=390u
+meas tran ic find i(VIC) at=440u
 meas tran ib find i(VIB) at=45u
 let lshift_ua = ia*1e6
 echo "lshift_ua = $&lshift_ua"
@@ -131,17 +133,19 @@ let lshift_ua = ib*1e6
 echo "lshift_ua = $&lshift_ua"
 
 * TURN-OFF
-meas tran tdrv when v(ina)=$&half fall=1 td=310u
-meas tran toffa when clampa=0.5 fall=1 td=310u
-meas tran toffc when clampc=0.5 fall=1 td=310u
+meas tran tdrv when v(ina)=$&half fall=1 td=440u
+meas tran toffa when clampa=0.5 fall=1 td=440u
+meas tran toffc when clampc=0.5 fall=1 td=440u
 let gate_off_ns = (toffa - tdrv)*1e9
 echo "gate_off_ns = $&gate_off_ns"
 let gate_off_ns = (toffc - tdrv)*1e9
 echo "gate_off_ns = $&gate_off_ns"
 
 * REFERENCE CHARGE
-* each reference's charge over the voltage it reached, at VHV and at the other supply; the MIM pair
-* alone, in series, is printed beside it
+* Each reference's charge over the voltage it reached, at VHV and at the other supply, as the
+* integrator sees it in the trim: taken from ref_arm to the strobe, less what the same reference
+* takes from SN over an actuation's window while it is idle. Both reach INT through M1.
+* The MIM pair alone, in series, is printed beside it.
 let ctop = @c.xr.xct.c1[capacitance]
 let cmid = @c.xr.xcm.c1[capacitance]
 let ref_mim_ff = 1e15*ctop*cmid/(ctop + cmid)
@@ -155,12 +159,16 @@ foreach k 1 2
     let top = v(xr2.top)
     let meter = v(qm2)
   end
-  meas tran ref_vhv_v find sup at=50u
+  meas tran ref_vhv_v find sup at=185u
   meas tran q0 find meter at=4u
-  meas tran q1 find meter at=50u
-  meas tran vtop find top at=50u
-  let ref_charge_ff = 1e3*(q1 - q0)/vtop
+  meas tran q1 find meter at=185u
+  meas tran q2 find meter at=231u
+  meas tran q3 find meter at=411u
+  meas tran vtop find top at=185u
+  let ref_idle_fc = 1e3*(q3 - q2)
+  let ref_charge_ff = 1e3*((q1 - q0) - (q3 - q2))/vtop
   echo "ref_vhv_v = $&ref_vhv_v"
+  echo "ref_idle_fc = $&ref_idle_fc"
   echo "ref_charge_ff = $&ref_charge_ff"
 end
 echo "ref_mim_ff = $&ref_mim_ff"

@@ -1,19 +1,20 @@
 .subckt mintrip_ref VHV SN GR ARM VSS VDD
 
 * SWITCH
-* Own n-well on SN. While GR falls the switch passes most of TOP's charge in saturation at about
-* 9 V, and its impact-ionisation current leaves through the well: on VHV that current was missing
-* from SN's charge (about 35 fC at tt and 10 V), on SN it is counted with the rest.
+* Well on VHV. Off, the switch sees VHV from gate to drain, and its GIDL (0.5 pC over a window at tt and
+* 10 V) leaves through the well: a well on SN put it on INT in every actuation.
+* While GR falls the switch passes TOP's charge in saturation at up to 9 V, and its impact-ionisation
+* current comes from the well, not from SN: 30 fC at tt and 10 V, 5 fC at 8 V. At L = 1.5 um the
+* reference reads 2.1 fF apart at the two ends of the supply, against 3.2 fF at L = 0.5 um.
 * RSW, about 137 kohm, limits the current from SN to about 65 uA if GR falls fast.
-XSW SWD GR SN SN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW SWD GR SN VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRSW SWD TOP VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * REFERENCE
-* 85.8 fF each, 42.9 fF in series. SN also charges about 7 fF more: RSW's substrate capacitance at
-* both ends (about 2.6 fF each), the drains of XSW, XMT1 and XMMD, and MID's junction seen through
-* XCT. The drain-well junction of XSW takes no net charge from SN, since both its sides return there.
-XCT TOP MID sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-XCM MID VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+* 88.2 fF each, 44.1 fF in series. SN also charges RSW's substrate capacitance at both ends, the
+* junctions on SWD, TOP and MID, and the switch's channel, about 5 fF more at 10 V and 7 fF at 8 V.
+XCT TOP MID sky130_fd_pr__cap_mim_m3_1 w=6.49 l=6.49
+XCM MID VSS sky130_fd_pr__cap_mim_m3_1 w=6.49 l=6.49
 
 * DISCHARGE
 * stacked pair: its leakage at 9 V is drawn from SN and integrated for the whole window in cal
