@@ -94,7 +94,7 @@ NACT act 0 act_work
 .save @m.xo.xmb.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
-* steps of at most 100 ns: MN delay within 0.02 us and the charges within 0.01 fF of 20 ns steps
+* steps of at most 100 ns: MN delay within 0.06 us and the charges within 0.06 fF of 20 ns steps
 tran 5n 460u 0 100n
 
 * MN DELAY AND OVERLAP
