@@ -11,10 +11,11 @@ XSW SWD GR SN VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1
 XRSW SWD TOP VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * REFERENCE
-* 88.2 fF each, 44.1 fF in series. SN also charges RSW's substrate capacitance at both ends, the
-* junctions on SWD, TOP and MID, and the switch's channel, about 5 fF more at 10 V and 7 fF at 8 V.
-XCT TOP MID sky130_fd_pr__cap_mim_m3_1 w=6.49 l=6.49
-XCM MID VSS sky130_fd_pr__cap_mim_m3_1 w=6.49 l=6.49
+* 90.3 fF each, 45.2 fF in series, for 50.0 fF at tt and 10 V, where the trim is made. SN also charges
+* RSW's substrate capacitance at both ends, the junctions on SWD, TOP and MID, and the switch's
+* channel, about 5 fF more at 10 V and 7 fF at 8 V.
+XCT TOP MID sky130_fd_pr__cap_mim_m3_1 w=6.57 l=6.57
+XCM MID VSS sky130_fd_pr__cap_mim_m3_1 w=6.57 l=6.57
 
 * DISCHARGE
 * stacked pair: its leakage at 9 V is drawn from SN and integrated for the whole window in cal
