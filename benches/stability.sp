@@ -1,48 +1,68 @@
 mintrip_sense: loop gain of the SN loop and of the output-cascode loop
 
 * RIG
-* The SN loop is broken at the OTA's sense input: 1 GH from SN to SNS holds the operating point and
-* 1 F feeds the stimulus, so T = -v(SN)/v(SNS). The cascode loop is not broken: it is taken from the
-* follower response of D2 to SN as T = H / (1 - H).
-.subckt rig VHV VDD SN CP SNS cp=0.5p iload=10n keep=0 gp=-4
-XS VHV SN INT VR NB NBC KEEP 0 SNS mintrip_sense
+* The driver's own blocks, wired as in mintrip_analog, with the SN loop broken at the sense block's
+* input SNS: 1 GH from SN to SNS holds the operating point and 1 F feeds the stimulus, so
+* T = -v(SN)/v(SNS). The cascode loop is not broken: it is taken from the follower response of D2
+* to SN as T = H / (1 - H). The sequencer's outputs are stimulus, DC levels from {vdd} through 1 kohm.
+* IL and VDDS drive only the ladder and the sequencer, which no loop here reaches.
+.subckt rig VHV VDD SN CP SNS cp=0.5p iload=10n drv=1 rel=1 keep=0 run=1 arm=0 refon=0 byp=0
+XPWR VDD 0 EN DRV IG VDDS POR_N PD_N GUARD mintrip_pwr
+XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK mintrip_bias
+XLSA VHV 0 DRV GP mintrip_lshift
+XLSB VHV 0 REFON GR mintrip_lshift
+XLSC VHV 0 BYP GB mintrip_lshift
+XOUT VHV SN GP GB REL OUT 0 VDD mintrip_out
+XSENSE VHV SN INT VR NB NBC KEEP 0 SNS mintrip_sense
+XREF VHV SN GR ARM 0 VDD mintrip_ref
+XINTEG INT RUN 0 VDD mintrip_integ
+
+* LOOP BREAK
 LBRK SN SNS 1G
 CINJ SNS INJ 1
 VINJ INJ 0 DC 0 AC 1
-VKEEP KEEP 0 {keep}
 
-INB VDD NB 1u
-XMNB NB NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-INBC VDD NBC 0.5u
-XMNC NBC NBC NCS 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-XMNS NCS NCS 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-RVR VHV VR 500k
-IVR VR 0 2u
+* SEQUENCER LEVELS
+VEN ENS 0 {vdd}
+REN ENS EN 1k
+VDRV DRVS 0 {drv*vdd}
+RDRV DRVS DRV 1k
+VREL RELS 0 {rel*vdd}
+RREL RELS REL 1k
+VKEEP KEEPS 0 {keep*vdd}
+RKEEP KEEPS KEEP 1k
+VRUN RUNS 0 {run*vdd}
+RRUN RUNS RUN 1k
+VARM ARMS 0 {arm*vdd}
+RARM ARMS ARM 1k
+VREFON REFONS 0 {refon*vdd}
+RREFON REFONS REFON 1k
+VBYP BYPS 0 {byp*vdd}
+RBYP BYPS BYP 1k
 
-VGP GP VHV {gp}
-XMP OUT GP SN VHV sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* ROUTING AND LOAD
+* The actuator's current is a DC sink on OUT, so it flows through MP as in the driver.
 RBIAS OUT CP 1meg
 CPAR CP 0 {cp}
-RLOAD SN LD 100k
+RLOAD OUT LD 100k
 ILOAD LD 0 {iload}
-
-XCI INT 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-VINT INT 0 0.3
 .ends rig
 
 VHV vhv 0 {vhv}
 VDD vdd 0 {vdd}
 
-* LIGHTEST AND HEAVIEST LOAD, 0.5 pF AND 5 pF, KEEP LOW
+* LIGHTEST AND HEAVIEST LOAD, 0.5 pF AND 5 pF, IN THE WINDOW
+* KEEP low and RUN high: with no reset INT rests on the integrator's clamp at DC, which the loops see
+* only through the cascode.
 XA vhv vdd sna cpa snsa rig cp=0.5p iload=10n
 XB vhv vdd snb cpb snsb rig cp=5p iload=10n
 XC vhv vdd snc cpc snsc rig cp=0.5p iload=10u
 XD vhv vdd snd cpd snsd rig cp=5p iload=10u
 
-* KEEP HIGH AT 10 nA, AND THE CAL STATE (MP OFF, NOTHING BUT THE KEEPER ON SN)
-XE vhv vdd sne cpe snse rig cp=0.5p iload=10n keep=1.8
-XF vhv vdd snf cpf snsf rig cp=5p iload=10n keep=1.8
-XG vhv vdd sng cpg snsg rig cp=0.5p iload=0 keep=1.8 gp=0
+* BLANKING AT 10 nA, AND THE CAL STATE (MP OFF, OUT HELD LOW, NOTHING BUT THE KEEPER ON SN)
+XE vhv vdd sne cpe snse rig cp=0.5p iload=10n keep=1 run=0
+XF vhv vdd snf cpf snsf rig cp=5p iload=10n keep=1 run=0
+XG vhv vdd sng cpg snsg rig cp=0.5p iload=0 keep=1 run=0 drv=0 rel=0
 
 .control
 ac dec 40 10 100meg
@@ -64,7 +84,7 @@ foreach case a b c d e f g
 end
 
 * CASCODE LOOP
-let hc = v(xa.xs.d2)/v(sna)
+let hc = v(xa.xsense.d2)/v(sna)
 let tc = hc/(1 - hc)
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
@@ -74,7 +94,7 @@ let cascode_margin_deg = 180 + phcc
 echo "cascode_margin_deg = $&cascode_margin_deg"
 let cascode_unity_khz = fcc/1e3
 echo "cascode_unity_khz = $&cascode_unity_khz"
-let hc = v(xb.xs.d2)/v(snb)
+let hc = v(xb.xsense.d2)/v(snb)
 let tc = hc/(1 - hc)
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
@@ -84,7 +104,7 @@ let cascode_margin_deg = 180 + phcc
 echo "cascode_margin_deg = $&cascode_margin_deg"
 let cascode_unity_khz = fcc/1e3
 echo "cascode_unity_khz = $&cascode_unity_khz"
-let hc = v(xc.xs.d2)/v(snc)
+let hc = v(xc.xsense.d2)/v(snc)
 let tc = hc/(1 - hc)
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
@@ -94,7 +114,7 @@ let cascode_margin_deg = 180 + phcc
 echo "cascode_margin_deg = $&cascode_margin_deg"
 let cascode_unity_khz = fcc/1e3
 echo "cascode_unity_khz = $&cascode_unity_khz"
-let hc = v(xd.xs.d2)/v(snd)
+let hc = v(xd.xsense.d2)/v(snd)
 let tc = hc/(1 - hc)
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
