@@ -5,8 +5,9 @@ mintrip_sense: loop gain of the SN loop and of the output-cascode loop
 * input SNS: 1 GH from SN to SNS holds the operating point and 1 F feeds the stimulus, so
 * T = -v(SN)/v(SNS). The cascode loop is not broken: it is taken from the follower response of D2
 * to SN as T = H / (1 - H). The sequencer's outputs are stimulus, DC levels from {vdd} through 1 kohm.
-* IL and VDDS drive only the ladder and the sequencer, which no loop here reaches.
-.subckt rig VHV VDD SN CP SNS cp=0.5p iload=10n drv=1 rel=1 keep=0 run=1 arm=0 refon=0 byp=0
+* VDDS feeds only the sequencer. The comparator's input is part of INT, with its clock held low. One
+* case's IL feeds the ladder that sets the comparators' VTH.
+.subckt rig VHV VDD SN CP SNS VTH IL PD_N cp=0.5p iload=10n drv=1 rel=1 keep=0 run=0 arm=0 refon=0 byp=0
 XPWR VDD 0 EN DRV IG VDDS POR_N PD_N GUARD mintrip_pwr
 XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK mintrip_bias
 XLSA VHV 0 DRV GP mintrip_lshift
@@ -16,6 +17,7 @@ XOUT VHV SN GP GB REL OUT 0 VDD mintrip_out
 XSENSE VHV SN INT VR NB NBC KEEP 0 SNS mintrip_sense
 XREF VHV SN GR ARM 0 VDD mintrip_ref
 XINTEG INT RUN 0 VDD mintrip_integ
+XCOMP VDD 0 INT VTH CLK Q mintrip_comp
 
 * LOOP BREAK
 LBRK SN SNS 1G
@@ -39,6 +41,7 @@ VREFON REFONS 0 {refon*vdd}
 RREFON REFONS REFON 1k
 VBYP BYPS 0 {byp*vdd}
 RBYP BYPS BYP 1k
+RCLK CLK 0 1k
 
 * ROUTING AND LOAD
 * The actuator's current is a DC sink on OUT, so it flows through MP as in the driver.
@@ -51,18 +54,28 @@ ILOAD LD 0 {iload}
 VHV vhv 0 {vhv}
 VDD vdd 0 {vdd}
 
+* THRESHOLD
+* code 24 from the host through 1 kohm, about 0.35 V
+RT5 t5 0 1k
+RT4 t4 vdd 1k
+RT3 t3 vdd 1k
+RT2 t2 0 1k
+RT1 t1 0 1k
+RT0 t0 0 1k
+XDAC vdd 0 ila pdna t0 t1 t2 t3 t4 t5 vth mintrip_dac
+
 * LIGHTEST AND HEAVIEST LOAD, 0.5 pF AND 5 pF, IN THE WINDOW
-* KEEP low and RUN high: with no reset INT rests on the integrator's clamp at DC, which the loops see
-* only through the cascode.
-XA vhv vdd sna cpa snsa rig cp=0.5p iload=10n
-XB vhv vdd snb cpb snsb rig cp=5p iload=10n
-XC vhv vdd snc cpc snsc rig cp=0.5p iload=10u
-XD vhv vdd snd cpd snsd rig cp=5p iload=10u
+* KEEP low. RUN is held low in every case, so that INT sits at the window start's 0 V through the
+* integrator's own reset: with RUN high INT rests on the clamp near 1.8 V at DC, beyond any reading.
+XA vhv vdd sna cpa snsa vth ila pdna rig cp=0.5p iload=10n
+XB vhv vdd snb cpb snsb vth ilb pdnb rig cp=5p iload=10n
+XC vhv vdd snc cpc snsc vth ilc pdnc rig cp=0.5p iload=10u
+XD vhv vdd snd cpd snsd vth ild pdnd rig cp=5p iload=10u
 
 * BLANKING AT 10 nA, AND THE CAL STATE (MP OFF, OUT HELD LOW, NOTHING BUT THE KEEPER ON SN)
-XE vhv vdd sne cpe snse rig cp=0.5p iload=10n keep=1 run=0
-XF vhv vdd snf cpf snsf rig cp=5p iload=10n keep=1 run=0
-XG vhv vdd sng cpg snsg rig cp=0.5p iload=0 keep=1 run=0 drv=0 rel=0
+XE vhv vdd sne cpe snse vth ile pdne rig cp=0.5p iload=10n keep=1
+XF vhv vdd snf cpf snsf vth ilf pdnf rig cp=5p iload=10n keep=1
+XG vhv vdd sng cpg snsg vth ilg pdng rig cp=0.5p iload=0 keep=1 drv=0 rel=0
 
 .control
 ac dec 40 10 100meg
