@@ -1,54 +1,81 @@
 mintrip_sense: actuation settling, stuck readings, load steps and the cal reference
+* KLU factors this matrix in less time than Sparse 1.3
+.option klu
 
 * RIG
-* One sense block with its bias nodes made locally, the output switch, the routing and the integrator.
-.subckt rig VHV VDD GPS MNS KPS RSS SN OUT CP INT cp=0.5p
-XS VHV SN INT VR NB NBC KEEP 0 SN mintrip_sense
+* The driver's own blocks, wired as in mintrip_analog, with the routing behind OUT. The sense block's
+* supply, SN at the reference and INT at the integrator are ports, so that the cal case can put
+* current probes there. mintrip_pwr sits outside the rig: the cases that stay awake share one, whose
+* PD_N is a steady logic level. The sequencer's outputs come from the sources below through 1 kohm.
+* VDDS feeds only the sequencer. One case's IL feeds the ladder that sets the comparators' VTH.
+.subckt rig VHV VHVS VDD PD_N IG IL DRVS RELS KEEPS RUNS ARMS REFONS SN SNR INT INTC OUT CP cp=0.5p
+XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK mintrip_bias
+XLSA VHV 0 DRV GP mintrip_lshift
+XLSB VHV 0 REFON GR mintrip_lshift
+XLSC VHV 0 BYP GB mintrip_lshift
+XOUT VHV SN GP GB REL OUT 0 VDD mintrip_out
+XSENSE VHVS SN INT VR NB NBC KEEP 0 SN mintrip_sense
+XREF VHV SNR GR ARM 0 VDD mintrip_ref
+XINTEG INTC RUN 0 VDD mintrip_integ
 
-INB VDD NB 1u
-XMNB NB NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-INBC VDD NBC 0.5u
-XMNC NBC NBC NCS 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-XMNS NCS NCS 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-RVR VHV VR 500k
-IVR VR 0 2u
+RDRV DRVS DRV 1k
+RREL RELS REL 1k
+RKEEP KEEPS KEEP 1k
+RRUN RUNS RUN 1k
+RARM ARMS ARM 1k
+RREFON REFONS REFON 1k
+RBYP BYP 0 1k
 
-RGP GPS GP 10k
-XMP OUT GP SN VHV sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-RMN MNS MNG 1k
-XMN OUT MNG 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 RBIAS OUT CP 1meg
 CPAR CP 0 {cp}
-
-RKP KPS KEEP 1k
-RRS RSS RST 1k
-XCI INT 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XRS INT RST 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 .ends rig
 
+* ACTUATION RIG
+* The comparator's input is part of INT. Its clock is held low: the strobe is not given.
+.subckt rigc VHV VDD PD_N IG IL DRVS RELS KEEPS RUNS VTH SN INT OUT CP cp=0.5p
+XR VHV VHV VDD PD_N IG IL DRVS RELS KEEPS RUNS 0 0 SN SN INT INT OUT CP rig cp={cp}
+XCOMP VDD 0 INT VTH CLK Q mintrip_comp
+RCLK CLK 0 1k
+.ends rigc
+
 * SUPPLIES AND SEQUENCE
-* actuation (drv_on) at 10 us, keep low and int_run high at 45 us, strobe at 225 us
+* Stimulus for the sequencer's outputs: rel at 9 us, drv_on at 10 us, keep low and int_run high at
+* 45 us. The strobe at 225 us is not given, so that INT is read there without the comparator's kick.
 VHV vhv 0 {vhv}
 VDD vdd 0 {vdd}
-VGP gps 0 PWL(0 {vhv} 10u {vhv} 10.05u {vhv-4})
-VGON gon 0 {vhv-4}
-VMN mns 0 PWL(0 1.8 9u 1.8 9.005u 0)
-VMOFF moff 0 0
-VKP kps 0 PWL(0 1.8 45u 1.8 45.005u 0)
-VKON kon 0 1.8
-VRS rss 0 PWL(0 1.8 45u 1.8 45.005u 0)
+VHI hi 0 {vdd}
+VLO lo 0 0
+VREL rel 0 PWL(0 0 9u 0 9.005u {vdd})
+VDRV drv 0 PWL(0 0 10u 0 10.005u {vdd})
+VKEEP keep 0 PWL(0 {vdd} 45u {vdd} 45.005u 0)
+VRUN run 0 PWL(0 0 45u 0 45.005u {vdd})
 
 .model act_work actuator variant=0
 .model act_up actuator variant=1
 .model act_down actuator variant=2
 
+* POWER CONTROL OF THE CASES THAT STAY AWAKE
+VEN en 0 {vdd}
+REN en enr 1k
+XPWR vdd 0 enr lo igw05 vdds pornr pdn guard mintrip_pwr
+
+* THRESHOLD
+* code 24 from the host through 1 kohm, about 0.35 V
+RT5 t5 lo 1k
+RT4 t4 vdd 1k
+RT3 t3 vdd 1k
+RT2 t2 lo 1k
+RT1 t1 lo 1k
+RT0 t0 lo 1k
+XDAC vdd 0 ilw05 pdn t0 t1 t2 t3 t4 t5 vth mintrip_dac
+
 * ACTUATION CASES
-XW05 vhv vdd gps mns kps rss snw05 outw05 cpw05 intw05 rig cp=0.5p
-XW50 vhv vdd gps mns kps rss snw50 outw50 cpw50 intw50 rig cp=5p
-XU05 vhv vdd gps mns kps rss snu05 outu05 cpu05 intu05 rig cp=0.5p
-XU50 vhv vdd gps mns kps rss snu50 outu50 cpu50 intu50 rig cp=5p
-XD05 vhv vdd gps mns kps rss snd05 outd05 cpd05 intd05 rig cp=0.5p
-XD50 vhv vdd gps mns kps rss snd50 outd50 cpd50 intd50 rig cp=5p
+XW05 vhv vdd pdn igw05 ilw05 drv rel keep run vth snw05 intw05 outw05 cpw05 rigc cp=0.5p
+XW50 vhv vdd pdn igw50 ilw50 drv rel keep run vth snw50 intw50 outw50 cpw50 rigc cp=5p
+XU05 vhv vdd pdn igu05 ilu05 drv rel keep run vth snu05 intu05 outu05 cpu05 rigc cp=0.5p
+XU50 vhv vdd pdn igu50 ilu50 drv rel keep run vth snu50 intu50 outu50 cpu50 rigc cp=5p
+XD05 vhv vdd pdn igd05 ild05 drv rel keep run vth snd05 intd05 outd05 cpd05 rigc cp=0.5p
+XD50 vhv vdd pdn igd50 ild50 drv rel keep run vth snd50 intd50 outd50 cpd50 rigc cp=5p
 NW05 cpw05 0 act_work
 NW50 cpw50 0 act_work
 NU05 cpu05 0 act_up
@@ -57,55 +84,39 @@ ND05 cpd05 0 act_down
 ND50 cpd50 0 act_down
 
 * LOAD STEPS
-* switch on and 5 pF behind 1 Mohm throughout; the load steps up at 20 us and back at 120 us
-XL1 vhv vdd gon moff kon kon snl1 outl1 cpl1 intl1 rig cp=5p
-XL2 vhv vdd gon moff kon kon snl2 outl2 cpl2 intl2 rig cp=5p
-XL3 vhv vdd gon moff kon kon snl3 outl3 cpl3 intl3 rig cp=5p
-RL1 snl1 ld1 100k
-RL2 snl2 ld2 100k
-RL3 snl3 ld3 100k
+* The switch is on, KEEP high and INT in reset throughout, with 5 pF behind 1 Mohm. The actuator's
+* current is stimulus on OUT through 100 kohm: it steps up at 20 us and back at 120 us.
+XL1 vhv vhv vdd pdn igl1 ill1 hi hi hi lo lo lo snl1 snl1 intl1 intl1 outl1 cpl1 rig cp=5p
+XL2 vhv vhv vdd pdn igl2 ill2 hi hi hi lo lo lo snl2 snl2 intl2 intl2 outl2 cpl2 rig cp=5p
+XL3 vhv vhv vdd pdn igl3 ill3 hi hi hi lo lo lo snl3 snl3 intl3 intl3 outl3 cpl3 rig cp=5p
+RL1 outl1 ld1 100k
+RL2 outl2 ld2 100k
+RL3 outl3 ld3 100k
 IL1 ld1 0 PWL(0 0 20u 0 20.01u 10n 120u 10n 120.01u 0)
 IL2 ld2 0 PWL(0 0 20u 0 20.01u 1u 120u 1u 120.01u 0)
 IL3 ld3 0 PWL(0 0 20u 0 20.01u 10u 120u 10u 120.01u 0)
 
 * CAL
-* Production trim: MP off, OUT held low, nothing on SN but the reference. The block wakes at 5 us
-* with SN left near VHV by the sleep, KEEP falls at 45 us and the reference closes at 46 us.
-VHVC vhvc 0 {vhv}
-VIS vhvc vhvs 0
-XCAL vhvs sncal intcal vrcal nbcal nbccal keepcal 0 sncal mintrip_sense
-INBCAL vdd nbcal PWL(0 0 5u 0 5.2u 1u)
-XCNB nbcal nbcal 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-INBCCAL vdd nbccal PWL(0 0 5u 0 5.2u 0.5u)
-XCNC nbccal nbccal ncscal 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-XCNS ncscal ncscal 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-RVRC vhvc vrcal 500k
-IVRC vrcal 0 PWL(0 0 5u 0 5.2u 2u)
-VKC kc 0 PWL(0 0 5u 0 5.005u 1.8 45u 1.8 45.005u 0)
-RKC kc keepcal 1k
-VRC rc 0 PWL(0 1.8 45u 1.8 45.005u 0)
-RRC rc rstcal 1k
-VQ intcal intcap 0
-XCIC intcap 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XRSC intcal rstcal 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XMPC outcal vhvc sncal vhvc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMNC outcal vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-VGR gr 0 PWL(0 {vhv} 46u {vhv} 46.05u {vhv-4})
-RGR gr grg 10k
+* Production trim: MP off, OUT held low, nothing on SN but the reference. The driver wakes with en
+* at 5 us with SN left near VHV by the sleep, keep rises once it is armed, about 5 us later, and at
+* 45 us keep falls as int_run and ref_arm rise; ref_on follows at 46 us. VIS, VQ and VQR are
+* current probes.
+VENC enc 0 PWL(0 0 5u 0 5.005u {vdd})
+VKC keepc 0 PWL(0 0 10u 0 10.005u {vdd} 45u {vdd} 45.005u 0)
+VARC armc 0 PWL(0 0 45u 0 45.005u {vdd})
+VRON refonc 0 PWL(0 0 46u 0 46.005u {vdd})
+RENC enc encr 1k
+XPWRC vdd 0 encr lo igcal vddsc porncal pdncal guardc mintrip_pwr
+VIS vhv vhvs 0
 VQR sncal refsw 0
-XSR reftop grg refsw vhvc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC1 reftop refmid sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XC2 refmid 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-VAR arm 0 PWL(0 1.8 44u 1.8 44.005u 0)
-RAR arm armg 1k
-XDT reftop armg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XDM refmid armg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+VQ intcal intcap 0
+XCAL vhv vhvs vdd pdncal igcal ilcal lo lo keepc run armc refonc sncal refsw intcal intcap outcal cpcal rig cp=0.5p
 .ic v(sncal)={vhv}
 
 .save v(snw05) v(snw50) v(snu05) v(snu50) v(snd05) v(snd50)
 .save v(intw05) v(intw50) v(intu05) v(intu50) v(intd05) v(intd50)
-.save v(snl1) v(snl2) v(snl3) v(vhvc) v(sncal) v(vrcal) v(intcal) i(vq) i(vqr) i(vis)
+.save v(snl1) v(snl2) v(snl3) v(vhv) v(sncal) v(xcal.vr) v(intcal) i(vq) i(vqr) i(vis)
+.save v(xcal.xsense.g) v(xcal.xsense.f)
 
 .control
 tran 20n 226u 0 250n
@@ -186,8 +197,13 @@ foreach k 1 2 3
 end
 
 * CAL
+* SN's swing in the cal state, from the sink's turn-on with KEEP to ref_on
+meas tran cal_sn_hi max v(sncal) from=10.005u to=46u
+meas tran cal_sn_lo min v(sncal) from=10.005u to=46u
+let cal_sn_pp_mv = 1000*(cal_sn_hi - cal_sn_lo)
+echo "cal_sn_pp_mv = $&cal_sn_pp_mv"
 meas tran sn_wake find v(sncal) at=25u
-meas tran vr_wake find v(vrcal) at=25u
+meas tran vr_wake find v(xcal.vr) at=25u
 let cal_settle_mv = 1000*(sn_wake - vr_wake)
 echo "cal_settle_mv = $&cal_settle_mv"
 meas tran sn_open find v(sncal) at=45u
@@ -203,7 +219,7 @@ echo "cal_ref_ff = $&cal_ref_ff"
 let cal_err_pct = 100*(cal_ff/cal_ref_ff - 1)
 echo "cal_err_pct = $&cal_err_pct"
 meas tran i_idle avg i(vis) from=30u to=44u
-meas tran vhv_idle find v(vhvc) at=30u
+meas tran vhv_idle find v(vhv) at=30u
 let idle_vhv_uw = 1e6*i_idle*vhv_idle
 echo "idle_vhv_uw = $&idle_vhv_uw"
 .endc
