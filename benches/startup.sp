@@ -1,6 +1,7 @@
 mintrip startup bench: bias from power-down, supplies ramped and PD_N rising
-* Gear: with the trapezoidal rule the probe's current rings from step to step on the ladder's capacitance
-.option method=gear
+* Gear: with the trapezoidal rule the probe's current rings from step to step on the ladder's capacitance.
+* KLU factors this matrix in less time than Sparse 1.3
+.option method=gear klu
 
 * RIG
 * The bias with the blocks that it feeds, wired as in mintrip_analog: the power control takes IG and
