@@ -140,7 +140,6 @@ set rows {
         mos XND nfet 4 2 1 {GC T3} D2 {}
         gap 0.8  tap VSS 4 {}  gap 0.8
         mos XMKH nfet 3 1 1 {SN KH} T2 {}
-        mos XMKE nfet 0.42 0.5 1 {KH KE} KEEP {}
         mos XMK nfet 1 2 12 {KE VSS KE VSS KE VSS KE VSS KE VSS KE VSS KE} Y {}
         mos XMD nfet 1 2 1 {Y VSS} Y {}
         gap 0.8  tap VSS 2 {}  gap 0.8
@@ -196,6 +195,8 @@ set rows {
     N9 {
         tap VSS 1 {}  gap 0.8
         mos XBS nfet 0.42 20 2 {BS1 VSS BS2} NB {}
+        gap 0.8  tap VSS 1 {}  gap 0.8
+        mos XMKE nfet 0.42 0.5 1 {KH KE} KEEP {}
         gap 0.8  tap VSS 1 {}
     }
 }
