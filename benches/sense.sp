@@ -147,6 +147,22 @@ let int_stuck_mv = 1000*id50
 echo "int_stuck_mv = $&int_stuck_mv"
 let stuck_delta_mv = 1000*(iu50 - iu05)
 echo "stuck_delta_mv = $&stuck_delta_mv"
+
+* INT SLOPE AFTER INT_RUN
+* from 1 us after the reset opens, past its kick, over the next 4 us; the 5 pF case minus the
+* 0.5 pF case is M1's current still unsettled at int_run
+foreach case u05 u50 d05 d50
+  meas tran int_a find v(int$case) at=46u
+  meas tran int_b find v(int$case) at=50u
+  let int_slope_mv_us = 1000*(int_b - int_a)/4
+  echo "int_slope_mv_us = $&int_slope_mv_us"
+end
+meas tran su05a find v(intu05) at=46u
+meas tran su05b find v(intu05) at=50u
+meas tran su50a find v(intu50) at=46u
+meas tran su50b find v(intu50) at=50u
+let int_slope_delta_mv_us = 1000*((su50b - su50a) - (su05b - su05a))/4
+echo "int_slope_delta_mv_us = $&int_slope_delta_mv_us"
 let stuck_high = iu05
 if iu50 > stuck_high
   let stuck_high = iu50

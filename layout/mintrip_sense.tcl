@@ -178,21 +178,46 @@ set rows {
     }
     N6 {
         tap VSS 1 {}  gap 0.8
-        mos XR0 nfet 0.42 4 1 {INT R1} NBC {}
-        mos XRA nfet 0.42 20 5 {R1 ~RA2 ~RA3 ~RA4 ~RA5 VSS} NB {}
+        mos XKC nfet 0.42 20 5 {K1 ~KC2 ~KC3 ~KC4 ~KC5 VSS} NB {}
         gap 0.8  tap VSS 1 {}
     }
     N7 {
         tap VSS 1 {}  gap 0.8
-        mos XRB nfet 0.42 20 5 {R1 ~RB2 ~RB3 ~RB4 ~RB5 VSS} NB {}
+        mos XKD nfet 0.42 20 5 {K1 ~KD2 ~KD3 ~KD4 ~KD5 VSS} NB {}
         gap 0.8  tap VSS 1 {}
     }
     N8 {
         tap VSS 1 {}  gap 0.8
-        mos XRC nfet 0.42 20 5 {R1 ~RC2 ~RC3 ~RC4 ~RC5 VSS} NB {}
+        mos XR0 nfet 0.42 4 1 {INT R1} NBC {}
+        mos XRA nfet 0.42 20 5 {R1 ~RA2 ~RA3 ~RA4 ~RA5 VSS} NB {}
         gap 0.8  tap VSS 1 {}
     }
     N9 {
+        tap VSS 1 {}  gap 0.8
+        mos XRB nfet 0.42 20 5 {R1 ~RB2 ~RB3 ~RB4 ~RB5 VSS} NB {}
+        gap 0.8  tap VSS 1 {}
+    }
+    N10 {
+        tap VSS 1 {}  gap 0.8
+        mos XRC nfet 0.42 20 5 {R1 ~RC2 ~RC3 ~RC4 ~RC5 VSS} NB {}
+        gap 0.8  tap VSS 1 {}
+    }
+    N11 {
+        tap VSS 1 {}  gap 0.8
+        mos XRD nfet 0.42 20 5 {R1 ~RD2 ~RD3 ~RD4 ~RD5 VSS} NB {}
+        gap 0.8  tap VSS 1 {}
+    }
+    N12 {
+        tap VSS 1 {}  gap 0.8
+        mos XRE nfet 0.42 20 5 {R1 ~RE2 ~RE3 ~RE4 ~RE5 VSS} NB {}
+        gap 0.8  tap VSS 1 {}
+    }
+    N13 {
+        tap VSS 1 {}  gap 0.8
+        mos XRF nfet 0.42 20 5 {R1 ~RF2 ~RF3 ~RF4 ~RF5 VSS} NB {}
+        gap 0.8  tap VSS 1 {}
+    }
+    N14 {
         tap VSS 1 {}  gap 0.8
         mos XBS nfet 0.42 20 2 {BS1 VSS BS2} NB {}
         gap 0.8  tap VSS 1 {}  gap 0.8
