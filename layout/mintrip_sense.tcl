@@ -140,6 +140,7 @@ set rows {
         mos XND nfet 4 2 1 {GC T3} D2 {}
         gap 0.8  tap VSS 4 {}  gap 0.8
         mos XMKH nfet 3 1 1 {SN KH} T2 {}
+        mos XMKE nfet 1 4 1 {KH KE} KEEP {}
         mos XMK nfet 1 2 12 {KE VSS KE VSS KE VSS KE VSS KE VSS KE VSS KE} Y {}
         mos XMD nfet 1 2 1 {Y VSS} Y {}
         gap 0.8  tap VSS 2 {}  gap 0.8
@@ -167,62 +168,13 @@ set rows {
     N4 {
         tap VSS 1 {}  gap 0.8
         mos XKT nfet 0.42 1 1 {SN KS} T1 {}
-        mos XK0 nfet 0.42 4 1 {KS K1} NBC {}
-        mos XKA nfet 0.42 20 5 {K1 ~KA2 ~KA3 ~KA4 ~KA5 VSS} NB {}
+        mos XK0 nfet 0.42 4 1 {KS K1} KEEP {}
+        mos XK nfet 0.42 20 5 {K1 ~K2 ~K3 ~K4 ~K5 VSS} NB {}
         gap 0.8  tap VSS 1 {}
     }
     N5 {
         tap VSS 1 {}  gap 0.8
-        mos XKB nfet 0.42 20 5 {K1 ~KB2 ~KB3 ~KB4 ~KB5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N6 {
-        tap VSS 1 {}  gap 0.8
-        mos XKC nfet 0.42 20 5 {K1 ~KC2 ~KC3 ~KC4 ~KC5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N7 {
-        tap VSS 1 {}  gap 0.8
-        mos XKD nfet 0.42 20 5 {K1 ~KD2 ~KD3 ~KD4 ~KD5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N8 {
-        tap VSS 1 {}  gap 0.8
-        mos XRT nfet 0.42 1 1 {C2 RT} T2 {}
-        mos XR0 nfet 0.42 4 1 {RT R1} NBC {}
-        mos XRA nfet 0.42 20 5 {R1 ~RA2 ~RA3 ~RA4 ~RA5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N9 {
-        tap VSS 1 {}  gap 0.8
-        mos XRB nfet 0.42 20 5 {R1 ~RB2 ~RB3 ~RB4 ~RB5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N10 {
-        tap VSS 1 {}  gap 0.8
-        mos XRC nfet 0.42 20 5 {R1 ~RC2 ~RC3 ~RC4 ~RC5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N11 {
-        tap VSS 1 {}  gap 0.8
-        mos XRD nfet 0.42 20 5 {R1 ~RD2 ~RD3 ~RD4 ~RD5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N12 {
-        tap VSS 1 {}  gap 0.8
-        mos XRE nfet 0.42 20 5 {R1 ~RE2 ~RE3 ~RE4 ~RE5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N13 {
-        tap VSS 1 {}  gap 0.8
-        mos XRF nfet 0.42 20 5 {R1 ~RF2 ~RF3 ~RF4 ~RF5 VSS} NB {}
-        gap 0.8  tap VSS 1 {}
-    }
-    N14 {
-        tap VSS 1 {}  gap 0.8
         mos XBS nfet 0.42 20 2 {BS1 VSS BS2} NB {}
-        gap 0.8  tap VSS 1 {}  gap 0.8
-        mos XMKE nfet 0.42 0.5 1 {KH KE} KEEP {}
         gap 0.8  tap VSS 1 {}
     }
 }
