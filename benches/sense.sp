@@ -163,6 +163,7 @@ meas tran su50a find v(intu50) at=46u
 meas tran su50b find v(intu50) at=50u
 let int_slope_delta_mv_us = 1000*((su50b - su50a) - (su05b - su05a))/4
 echo "int_slope_delta_mv_us = $&int_slope_delta_mv_us"
+
 let stuck_high = iu05
 if iu50 > stuck_high
   let stuck_high = iu50
