@@ -67,8 +67,9 @@ def flip_ff(parameters, workdir, vdd, vhv, code, cpar_pf):
 
 
 def trimmed_code(parameters, workdir, vdd):
-    """The trim on the model: the lowest code that reads the reference as 0. The reference's
-    charge is a 50 fF step onto a stuck-up switch's node behind 0.5 pF at the trim's VHV."""
+    """The trim on the model: the lowest code that reads the reference as 0, and the trim's aim
+    above it. The reference's charge is a 50 fF step onto a stuck-up switch's node behind 0.5 pF
+    at the trim's VHV."""
     codes = range(1, trim.CODES - 1)
     cases = [modeldeck.Case(f"ref_{code}", vhv=trim.TRIM_VHV, variant=1, cpar_pf=TRIM_CPAR_PF,
                             code=code, step_ff=trim.REFERENCE_FF) for code in codes]
@@ -76,7 +77,7 @@ def trimmed_code(parameters, workdir, vdd):
     bits = [readings[case.name][1] for case in cases]
     if bits[0] != 1 or 0 not in bits or 1 in bits[bits.index(0):]:
         raise trim.TrimError(f"the model reads the reference as {bits} over the codes")
-    return codes[bits.index(0)]
+    return codes[bits.index(0)] + trim.AIM_CODES
 
 
 def finish(figure, axes, xlabel, ylabel, title, path):

@@ -5,6 +5,7 @@ import numpy as np
 CODES = 64
 REFERENCE_FF = 50.0
 AIM_FF = 2.0        # range check aim above the reference (R23); the bit search ends apart from it
+AIM_CODES = 1       # codes above the lowest that reads the reference as 0 (design review R27)
 TRIM_VHV = 10.0
 TRIM_TEMP = 27.0
 
@@ -105,10 +106,16 @@ def search(simulate, vdd, sweep_start, sweep_slot):
             low = middle
         else:
             high = middle
-    code = high
+    found = high
 
-    # the comparator flips somewhere between the two codes' VTH, shifted by its offset
-    step = table[code] - table[code - 1]
-    v_flip = vint_reference + step / 2
-    return {"code": code, "vint_reference": vint_reference, "table": table,
-            "v_flip": v_flip, "offset": v_flip - table[code], "step": step}
+    # the comparator flips somewhere between the two codes' VTH, shifted by its offset. The code
+    # is set one above the one found: the reference's MIM pair moves by -13.5 % and +14.7 % over
+    # the corners, and one code centres the thresholds at ff_hot behind 5 pF and at ss_cold
+    # behind 0.5 pF in the row
+    step = table[found] - table[found - 1]
+    offset = vint_reference + step / 2 - table[found]
+    code = found + AIM_CODES
+    if code > CODES - 2:
+        raise TrimError(f"trim ran out of range at code {code}")
+    return {"code": code, "found": found, "vint_reference": vint_reference, "table": table,
+            "v_flip": table[code] + offset, "offset": offset, "step": step}

@@ -34,14 +34,25 @@ def fake(vint, diag=None, ladder=LADDER, offset=0.0):
 def test_picks_the_lowest_code_that_reads_the_reference_as_zero():
     vint_reference = 0.3375              # 50 fF x 9 V x 1.5 / 2 pF
     result = trim.search(fake(vint_reference), VDD, START, SLOT)
-    assert result["code"] == 24          # VTH 0.340 V, the first above 0.3375 V
-    assert result["v_flip"] == pytest.approx(0.3375 + 0.005, abs=1e-4)
+    assert result["found"] == 24         # VTH 0.340 V, the first above 0.3375 V
+    assert result["v_flip"] == pytest.approx(0.3375 + 0.005 + 0.01 * trim.AIM_CODES, abs=1e-4)
+
+
+def test_the_code_is_set_the_aim_above_the_code_found():
+    result = trim.search(fake(0.3375, offset=0.02), VDD, START, SLOT)
+    assert result["code"] == result["found"] + trim.AIM_CODES
+    assert result["v_flip"] - result["offset"] == pytest.approx(LADDER[result["code"]])
+
+
+def test_an_aim_past_the_range_is_a_failure():
+    with pytest.raises(trim.TrimError, match="out of range at code 63"):
+        trim.search(fake(0.3375, offset=-0.38), VDD, START, SLOT)     # the code found is 62
 
 
 @pytest.mark.parametrize("offset,code", [(0.02, 22), (-0.02, 26), (-0.1, 34), (0.1, 14)])
 def test_comparator_offset_moves_the_code_either_way(offset, code):
     result = trim.search(fake(0.3375, offset=offset), VDD, START, SLOT)
-    assert result["code"] == code
+    assert result["found"] == code
     assert result["offset"] == pytest.approx(offset, abs=0.0051)
 
 
@@ -104,7 +115,7 @@ def test_the_code_does_not_depend_on_the_start(offset):
             found[start.__name__] = trim.search(fake(0.3375, offset=offset), VDD, START, SLOT)
         finally:
             trim.start_code = original
-    codes = {name: result["code"] for name, result in found.items()}
+    codes = {name: result["found"] for name, result in found.items()}
     assert codes["nearest_code"] == codes["start_code"]
     expected = int(np.argmax(LADDER + offset > 0.3375))
     assert codes["start_code"] == expected
