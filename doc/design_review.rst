@@ -146,6 +146,31 @@ exists and still misses, or that the part comes later, and the item is listed in
      - minor
      - 10 Mohm divider, top switch driven one diode lower
      - ``bias`` (``hv_ok_slow``, ``hv_ok_fast``): met, 5.63 to 6.75 V over corners and crossings
+   * - R27
+     - Trimmed threshold without mismatch at 34.4 fF behind 5 pF at ff_hot (row 35 to 65 fF), 51.4 to 59.5 fF at ss_cold
+     - major
+     - R29's reference, and the trim set one code above the lowest code that reads the reference as 0, which centres the ff_hot and ss_cold ends in the row
+     - ``threshold`` at tt, ss_cold and ff_hot without mismatch (``threshold_corners``): met, 47.70 to 54.29, 55.42 to 63.54 and 35.95 to 44.06 fF; no mismatch run at ss_cold or ff_hot, for CI time (R32)
+   * - R28
+     - Stuck-up behind 5 pF reads 78 mV of INT more than behind 0.5 pF at ff_hot (budget 54 mV)
+     - major
+     - three keepers that run through the window were tried and undone, since the threshold failed under mismatch (design notes, R1); the 78 mV came from the rig's ideal bias and wide MP (R31)
+     - ``sense`` (``stuck_delta``): met, 39.0, 38.9 and 50.5 mV on the driver's own blocks; ``int_slope_mv_us`` printed; ``sense_settling`` open, SN moves 26 to 33 mV over the window
+   * - R29
+     - Reference delivers 50.4 fF at tt, 59.4 at ss_cold and 43.6 at ff_hot (row 47 to 53 fF)
+     - major
+     - switch well kept on VHV (on SN its GIDL reached INT in every actuation), L = 1.5 um for less impact ionisation, MIM pair sized with every node that SN charges; the kit's MIM corners move the pair by +14.7 and -13.5 %
+     - ``drive`` (``ref_charge``) on the regulated SN loop at 8.0 and 10.0 V, less the idle charge: met at tt (49.97 and 52.12 fF); open at ss_cold (59.1 to 60.3 fF) and ff_hot (42.0 to 44.6 fF)
+   * - R30
+     - The cal state's limit cycle is not in ``signoff/pending`` and the stability row cannot see it
+     - major
+     - a transient figure of SN's swing in the cal state, as a row of the project's own (``cal_sn_swing``, at most 10 mV)
+     - ``sense`` (``cal_sn_pp_mv``): open, 2188, 1714 and 1947 mV at tt, ss_cold and ff_hot
+   * - R31
+     - Stability and sense rigs on ideal bias, a W=10 MP and an ideal INT; start-up bench on a resistor and one NMOS; logic at 1.8 V
+     - major
+     - rigs on the driver's own bias, power control, level shifters, output stage, reference, integrator, comparator and ladder, broken only at SNS; levels from VDD
+     - ``stability``: met, 54.1, 63.0 and 47.2 deg; ``sense`` and ``startup``: met (start-up 1.11 to 2.25 us)
    * - R32
      - CI on a 2-core machine: 8879 CPU s on commit 4840a5b (9367 s on 9f759d8 held to two cores, 4797 s of wall time) against the landing's 120 min and a 5000 CPU s budget
      - major

@@ -18,7 +18,7 @@ VHV ──┬──────────────────────�
       │ SN held at VHV - 1 V     │                      integ 2 pF      ▲
 lshift A ──GP──► out: MP (SN to OUT), MB (VHV to OUT), MN ──► OUT ──► Rser ──► switch
 lshift C ──GB──┘                                                        │
-lshift B ──GR──► ref: 2 x 100 fF MIM in series onto SN        dac: trim[5:0] ──► VTH
+lshift B ──GR──► ref: 2 x 90 fF MIM in series onto SN         dac: trim[5:0] ──► VTH
 bias: beta multiplier, VR, NB, NBC, IL, IG, HV_OK    pwr: PD_N, POR_N, VDDS header, release timer
 seq (SystemVerilog on VDDS, 1 MHz): en act cal trim[5:0] ──► armed diag valid
 ```

@@ -255,9 +255,113 @@ tt and ss_cold and 17 mV at ff_hot, almost all of it the comparator's offset mul
   the new cascodes gated from T2, whose 5 V drain-source fed impact-ionisation current into G and
   lifted the stuck reading to 63 mV. CM at 30 um gave 61 deg but cut the ss_cold 8 V margin to
   307 mV, so it stays at 26 um.
-- **Cal-state limit cycle.** In the sense bench's cal case (KEEP high, MP off) SN, G and F
-  oscillate with the sink on from the wake to about 45 us, in the old block and the new. The
-  stability bench breaks the loop with the sink off and cannot see it. It is open.
+- **Cal-state limit cycle (design review R30).** In the sense bench's cal case (KEEP high, MP
+  off) SN, G and F oscillate with the sink on from the wake to about 45 us, in the old block and
+  the new. The stability bench's case G has KEEP high and the sink in the loop, but the sink
+  carries nothing at balance, so its small-signal gain is nil and an AC run cannot see a one-sided
+  large-signal cycle. The sense bench now prints SN's swing from KEEP rising to ref_on
+  (`cal_sn_pp_mv`): 2188, 1714 and 1947 mV at tt, ss_cold and ff_hot on commit 113d349 (helper
+  runs of the sense bench at each corner). It stands in `signoff/pending` as a row of the
+  project's own. A figure sampled in this state depends on the cycle's phase: `cal_settle_mv` at
+  tt read -454 mV with Sparse and -210 mV with KLU from the same deck.
+
+## Reference (design review R29)
+
+The reference must deliver 47 to 53 fF at 8.0 and 10.0 V. The drive bench now reads it on the
+sense block's regulated SN loop, with a second driver slice at the other supply, as the charge
+that the reference draws from SN over the cal window less what the idle reference draws over an
+actuation window. Both reach INT through M1. Figures are in fF at 10 V and 8 V.
+
+- **The switch's well on SN (commit 725919c).** The switch passes most of TOP's charge in
+  saturation at about 9 V drain-source, and its impact-ionisation current left through its well
+  on VHV. With the well on SN that charge was counted (49.96 and 49.79 fF at tt), but the idle
+  switch, off with 10 V from gate to drain, drew its GIDL of about 2.7 nA from SN in every
+  actuation: 494 fC over a 180 us window at tt and 10 V. The drive bench's own integrator read a
+  working actuator at 0.986 V against 0.668 V with the well on VHV. The first bench read the
+  charge over 45 us and never looked at the idle reference, so it missed this. The well is back
+  on VHV, and the bench subtracts the idle charge, so a GIDL leak fails the row.
+- **Attempt 1, the well on VHV with L = 0.5 um.** 45.97 and 49.21 at tt, 56.39 and 52.33 at
+  ss_cold, 40.32 and 42.72 at ff_hot. About 36 fC of TOP's charge still came from the well.
+- **Attempt 2, a longer switch.** At tt and the 6.4 um MIM pair, L = 1, 1.5, 3 and 4 um read
+  47.03/49.60, 47.80/49.88, 47.95/50.30 and 48.39/50.66. We took 1.5 um (L = 2 um sits on a model
+  bin boundary). The loss is then 30 fC at tt and 10 V, 5 fC at 8 V. A 2 um wide switch lost
+  181 fC.
+- **Attempt 3, the MIM pair at 6.57 um** for 50.0 fF at tt and 10 V, where the trim is made
+  (commit b13f06e): 49.97 and 52.12 at tt, 60.26 and 59.10 at ss_cold, 42.01 and 44.59 at ff_hot.
+  The MIM pair alone moves by +14.7 % and -13.5 % at ss_cold and ff_hot, the kit's capacitance
+  corners plus its edge term, more than twice the row's 6 %. The kit's metal-finger capacitors
+  have wider corners, and a stacked switch does not help, because the device nearest TOP always
+  takes the high drain-source voltage and its well cannot sit on SN for its GIDL. The row stays
+  in `signoff/pending`. The old "constant of about 110 fC" was the impact-ionisation loss with the
+  junction and channel charge on SN.
+
+## Trim aim over the corners (design review R27)
+
+The trim follows what the reference delivers, and the MIM pair's corners move that by -13.5 % at
+ff_hot and +14.7 % at ss_cold. With the reference of commit b13f06e and the trim at the lowest
+code that reads it as 0, the threshold without mismatch read 45.93 to 52.48 fF at tt, 53.88 to
+61.97 fF at ss_cold and 34.45 to 42.54 fF at ff_hot (5 pF to 0.5 pF), so ff_hot missed by
+0.55 fF while ss_cold had 3 fF to spare. A code is about 1.5 fF at tt and ff_hot and 1.8 fF at
+ss_cold, so the trim now sets the code one above the one it finds (`AIM_CODES` in
+`scripts/trim.py`, and the model sweep's trim with it): 47.70 to 54.29, 55.42 to 63.54 and 35.95
+to 44.06 fF, with about 1 fF left at each end. The spread under mismatch at tt is about 6 fF
+either side, so we expect the threshold under mismatch at ss_cold and ff_hot to cross both ends.
+That run is not made, for CI time (design review R32), and it is listed in `signoff/pending`.
+
+## Sense node at int_run (design review R28)
+
+At ff_hot a stuck-up switch behind 5 pF read 78 mV of INT more than behind 0.5 pF (budget
+54 mV), and SN moved 14 to 30 mV over the window at every corner (limit 2 mV). The sense bench
+now prints INT's slope over the 4 us after int_run (`int_slope_mv_us`, and the 5 pF case less the
+0.5 pF case as `int_slope_delta_mv_us`): 4.36, 3.50 and 4.41 mV/us at tt, ss_cold and ff_hot.
+Three attempts kept the keeper running through the window and took its mirrored copy back out.
+Each met the sense rows and broke the threshold, and the block is back to the keeper that stops
+at int_run (commit 72aff55).
+
+- **Attempt 1, an 8 nA keeper and three matched stacks from INT** (commit 8419c1a). SN within
+  2.15 mV, stuck_delta 2.7 to 6.5 mV, but the threshold at tt without mismatch trimmed to 31.5 to
+  32.5 fF. The return stacks draw from INT and carry only part of the copy at low INT (6.5 nA at
+  50 mV against an 11.5 nA copy), so a stuck reading carries an offset that grows with the time
+  INT stays low, while the reference lifts INT at once and sees almost none of it.
+- **Attempt 2, a 15 nA keeper and six return stacks** (commit becfc4e). Every sense row met, the
+  SN loop at 77 to 85 deg, the threshold at tt 29.0 to 30.0 fF, for the same cause.
+- **Attempt 3, the return at C2 behind a cascode** (commit 99fb926), so that it draws the copy
+  whole at any INT. Every sense row met, stuck_delta 31 to 44 mV, and the threshold without
+  mismatch as before, but under mismatch five samples at tt read 28.4 to 49.7 fF and trimmed to
+  codes 4 to 47, against 42.7 to 51.8 fF and codes 21 to 26 for the same samples with the
+  present block. The copy and the return mismatch by a few % of 23 nA, integrated over 180 us.
+  This is the failure that design review R1 recorded for a keeper subtracted by a sink.
+- **What is left at int_run is the load's own current.** Behind 5 pF the 1 Mohm load still draws
+  9 to 11 nA at 45 us (11.3 mV across 1 Mohm at tt), about 48 fC or 36 mV of INT, and the slope
+  difference is 3.5 to 4.9 mV/us at every corner with each block. Only a later end of blanking
+  removes it, which is a change of the sequence's timing and was not tried.
+- **The rig, not the block, made the ff_hot miss.** With the sense bench on the driver's own
+  blocks (next section) stuck_delta at ff_hot reads 50.46 mV, inside its budget, where the rig
+  with ideal bias and a W=10 MP read 78.2 mV.
+
+## Benches on stand-ins (design review R31)
+
+The stability and sense rigs fed NB, NBC and VR from ideal sources, drove a W=10 L=1 MP from an
+ideal gate, held INT at 0.3 V and left the comparator off INT; the start-up bench loaded IL with
+one resistor and NB with one NMOS. The rigs now carry the driver's own bias, power control, level
+shifters, output stage, reference, integrator, comparator and ladder, broken only at SNS, with
+the sequencer's outputs as sources through 1 kohm at levels from VDD.
+
+- The sense readings at tt came down to the whole driver's (597 and 618 mV for a working switch,
+  19.7 and 58.7 mV stuck-up, at 0.5 and 5 pF). The old rig read 60 to 100 mV high on a working
+  switch, mostly from INT's 2 pF without the comparator's input and the wider MP.
+- The SN loop at ff_hot lost 3.3 deg (47.2 deg, cal state), because the product's NB sits at
+  0.866 V there, 35 mV above the ideal diode's, and the OTA's currents are larger.
+- With INT held by the integrator's own reset (RUN low) every margin moves by at most 0.03 deg.
+  With RUN high INT sat on the clamp at 1.73 to 1.95 V at DC, outside any reading.
+- Under the trapezoidal rule the start-up bench's probe current on the ladder alternated from one
+  time point to the next on flat node voltages, and the ladder's top showed a slow tail, which
+  gave 5.05 us at ss_cold. The deck now runs gear, where current and voltage agree with each
+  other and with the old figures (1.11 to 1.91 us). The cause of the tail under trap is not found.
+- The three benches cost about 447 CPU s over the three corners against 84 s before, mostly in
+  the operating point of a rig with its own bias and power control (about 2000 Newton
+  iterations) and in the cal state's short steps. KLU halved the sense and start-up benches and
+  did nothing for the stability bench.
 
 ## Sequencer flow
 
@@ -353,7 +457,42 @@ cuts, on commit 9f759d8 held to two cores (`taskset -c 6,7`), `.ci/run` took 936
 | every other bench, fault and layout step | 119 | 359 |
 | all tool runs | 2157 | 9201 |
 
-The wall time of a run held to two cores is about its CPU time, since signoff runs as many jobs as
-there are cores. A whole-driver run with the sequencer's counts as sources spends about 1.2 s
+Each tool run's wall time is about its CPU time, and a whole run held to two cores takes about
+half its CPU time as wall time, since signoff runs as many jobs as there are cores. A whole-driver run with the sequencer's counts as sources spends about 1.2 s
 reading the netlist and 2.8 s in its operating point (1887 Newton iterations at tt: dynamic gmin
 stepping fails, true gmin stepping then converges) before its transient starts.
+
+The cuts, each with its figures before and after at tt in its commit: the threshold's dice run
+their trim codes and steps on from saved states, and its flip is searched on its own grid from the
+linear reading (01cab15, 9b6df82); a branch away from 27 C runs whole (f31508a); the co-simulated
+benches take the host clock in the event domain and steps set by what each reads (d8db7f6); KLU
+for every run that neither saves nor loads a state (109a2ab), and for the model's block legs
+(ed44fa3); the comparator bench's steps of at most 20 ns (2f6ac95); the drift bench's flip on a
+0.75 fF grid (2c52a0d). The same tree measured on two machines:
+
+| bench or step | 9f759d8, runs | CPU s | 5d2a6de, runs | CPU s | ed44fa3, runs | CPU s |
+|---|---|---|---|---|---|---|
+| threshold | 479 | 4455 | 367 | 1769 | 367 | 2718 |
+| diagnosis | 62 | 1638 | 54 | 581 | 54 | 775 |
+| model | 715 | 631 | 715 | 796 | 675 | 587 |
+| model_sweep | 694 | 232 | 694 | 379 | 654 | 219 |
+| drift | 35 | 266 | 25 | 180 | 25 | 275 |
+| comparator offset, 30 samples | 30 | 236 | 30 | 202 | 30 | 262 |
+| modes | 3 | 388 | 3 | 238 | 3 | 213 |
+| stress | 3 | 423 | 3 | 102 | 3 | 117 |
+| modes_supply | 3 | 184 | 3 | 79 | 3 | 71 |
+| comp | 3 | 158 | 3 | 76 | 3 | 71 |
+| trim | 10 | 117 | 6 | 73 | 6 | 98 |
+| sleep | 1 | 114 | 1 | 37 | 1 | 41 |
+| `.ci/run`, CPU s (wall s) | | 9367 (4797) | | 5053 (2668) | | 6005 (3129) |
+
+All three were held to two cores (`taskset`) with other simulations on the remaining six. The run
+on 5d2a6de was made on the machine of the earlier sessions, the run on ed44fa3 on this session's.
+On the second machine the benches that no cut touched between the two runs read 20 to 55 % more
+CPU time (threshold 1769 to 2718 s, comparator offset 202 to 262 s). A run on ed44fa3 with the
+other cores idle, stopped after its first 30 comparator offset and 42 diagnosis runs, read 273 s
+for the comparator offset, so the machine, not the load, makes the difference. The 5000 s budget
+was missed by 53 s on the first machine, before the model's KLU cut (which saved about 290 s on
+the second), and by about 1000 s on the second, so `ci_cpu_time` stays in `signoff/pending` with
+the figure of the last whole run.
+
