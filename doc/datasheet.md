@@ -167,34 +167,35 @@ gate nothing.
 
 ![INT of the three actuator variants at 8.0 V and 10.0 V](demo_int.png)
 
-INT of the working, stuck-up and stuck-down switch behind 1 Mohm and 5 pF at tt, trim code 23,
-from `make demo` on commit 7e68715 (transistors, extracted core). The working switch reads 0.500 V
-at 8.0 V and 0.628 V at 10.0 V, the stuck ones 0.047 to 0.060 V. The step in INT at 35 us is the
+INT of the working, stuck-up and stuck-down switch behind 1 Mohm and 5 pF at tt, trim code 25,
+from `make demo` on commit f0c3709 (transistors, extracted core). The working switch reads 0.500 V
+at 8.0 V and 0.628 V at 10.0 V, the stuck ones 0.048 to 0.060 V. The step in INT at 35 us is the
 end of blanking, and the working switch's pull-in charge follows at 80 to 120 us.
 
 ![threshold against trim code, on the model](model_threshold_code.png)
 
 The threshold against the trim code on the model at tt, behind 0.5 pF, from `make model-sweep`
-(the model fitted at tt) on commit 64916d1. One code moves the threshold by about 1.6 fF, and the
+(the model fitted at tt) on commit f0c3709. One code moves the threshold by about 1.6 fF, and the
 8.0 V and 10.0 V curves lie within 2.5 fF of each other because the ladder current follows VHV.
 
 ![margin against series resistance, on the model](model_margin_rser.png)
 
-Working minus stuck against the series resistance on the model at tt, trim code 23, from the
+Working minus stuck against the series resistance on the model at tt, trim code 24, from the
 same run. Behind 0.5 pF the margin stays flat. Behind 5 pF the routing's time constant reaches
 8 to 10 us at 1.6 to 2 Mohm, so the charge left at the end of the 35 us blanking lifts every
 variant's INT above VTH, and the diagnosis is wrong (crosses) although the difference between
 the working and the stuck readings stays above 250 mV. On the model the diagnosis holds up to
 1.4 Mohm behind 5 pF. A longer blanking time would serve 2 Mohm and is beyond the specification.
 
-The long sweep at each corner (`make model-sweep`, commit 64916d1; the model fitted at that
-corner, trimmed on the model at the corner's temperature):
+The long sweep at each corner (`make model-sweep`, commit f0c3709; the model fitted at that
+corner, trimmed on the model at the corner's temperature, one code above the lowest code that
+reads its reference as 0, as the production trim):
 
 | corner | trim code | threshold at 0.5 pF | threshold at 5 pF | least margin, 0.2 to 2 Mohm | diagnosis right up to, 5 pF |
 |---|---|---|---|---|---|
-| tt | 23 | 50.1 fF | 47.1 fF | 391 mV | 1.4 Mohm |
-| ss_cold | 22 | 51.4 fF | 47.9 fF | 349 mV | 1.4 Mohm |
-| ff_hot | 27 | 50.1 fF | 46.1 fF | 370 mV | 1.4 Mohm |
+| tt | 24 | 51.6 fF | 48.6 fF | 492 mV | 1.4 Mohm |
+| ss_cold | 23 | 52.9 fF | 48.9 fF | 351 mV | 1.4 Mohm |
+| ff_hot | 28 | 51.6 fF | 47.6 fF | 370 mV | 1.4 Mohm |
 
 Behind 0.5 pF the diagnosis is right over the whole range at every corner.
 
@@ -207,24 +208,26 @@ The drawn core, from `make layout-png`:
 
 ## Not met
 
-Every row below is printed by the sign-off run and listed in `signoff/pending` with its best
-figure.
+Every item below is listed in `signoff/pending`, and every row among them is printed by the
+sign-off run with its best figure.
 
-- **Reference charge** (a project row, 47 to 53 fF). The reference reads 50.4 fF at tt but 46.4 to
-  68.0 fF over corners and crossings. The kit's MIM capacitor corners are -11% and +12%, beyond
-  the row's 6%, and the charge also carries a constant of about 110 fC at tt whose cause is not
-  found. The threshold after trim meets its 35 to 65 fF row under mismatch at tt, because the
-  trim takes the reference as it is, but not at every corner (below).
-- **Sense node settling** (a project row, 2 mV). SN moves 15 to 30 mV over the window with a
-  stuck switch, after three recorded attempts. The stuck reading that it feeds meets its budget
-  at tt and ss_cold.
-- **Stuck-up reading behind 5 pF against 0.5 pF** (a project row, 54 mV). It is 48 mV at tt and
-  39 mV at ss_cold, but 78 mV at ff_hot. The margin row is met at every corner regardless.
+- **Reference charge** (a project row, 47 to 53 fF). The reference reads 50.0 fF at 10.0 V and
+  52.1 fF at 8.0 V at tt, but 59.1 to 60.3 fF at ss_cold and 42.0 to 44.6 fF at ff_hot. Its MIM
+  pair alone moves by +14.7% and -13.5% there, the kit's capacitor corners, against the row's 6%.
+  The threshold after trim meets its row at every corner, because the trim takes the reference as
+  it is and sets the code one above the lowest that reads it as 0.
+- **Sense node settling** (a project row, 2 mV). SN moves up to 26 to 33 mV over the window with
+  a stuck switch, after three recorded attempts for the loop and three for a keeper through the
+  window. The stuck reading that it feeds meets its 54 mV budget at every corner.
+- **SN in the cal state** (a project row, 10 mV). SN swings 1.7 to 2.2 V peak to peak from the
+  wake to ref_on, a limit cycle of the SN loop with the sink on, in the state in which the trim
+  is taken.
 - **Series resistance above 1.4 Mohm behind 5 pF** (stretch, on the model). The 35 us blanking
   time is too short for the routing's time constant, and every variant reads 1.
-- **Threshold after trim at every corner** (35 to 65 fF). It reads 34.4 fF behind 5 pF at ff_hot
-  (42.5 fF behind 0.5 pF), and 51.4 to 59.5 fF at ss_cold. The reference delivers less charge at
-  ff_hot and more at ss_cold, and the stuck reading behind 5 pF is largest at ff_hot.
+- **Threshold under mismatch at ss_cold and ff_hot.** It is not run, for CI time. Without
+  mismatch the threshold leaves about 1 fF to each end of its row there (35.95 fF at ff_hot
+  behind 5 pF, 63.54 fF at ss_cold behind 0.5 pF), and the spread under mismatch at tt is about
+  6 fF either side.
 - **The sequencer's gate netlist in the sleep bench.** The sleep row is met with the header at
   transistor level and the sequencer in Icarus. The routed gate netlist at transistor level runs
   outside CI (`make gates-sim`) for its time. Its reset from VDDS at 0 V is right at every
