@@ -161,9 +161,9 @@ bench's CPU time (the table is in `doc/design-notes.md`). The project path must 
 case, because ngspice lowercases the co-simulation's image path; `make` refuses any other. The datasheet is `doc/datasheet.md`.
 
 `make demo` writes `build/demo/demo_int.png`. The copy in `doc/demo_int.png` was made by it on
-commit 7e68715 at tt, behind 1 Mohm and 5 pF, trim code 23: the working switch reads 0.500 V of INT
-at 8.0 V and 0.628 V at 10.0 V, the stuck-up and stuck-down ones 0.047 and 0.052 V at 8.0 V and
-0.054 and 0.060 V at 10.0 V.
+commit f0c3709 at tt, behind 1 Mohm and 5 pF, trim code 25: the working switch reads 0.500 V of INT
+at 8.0 V and 0.628 V at 10.0 V, the stuck-up and stuck-down ones 0.048 and 0.052 V at 8.0 V and
+0.055 and 0.060 V at 10.0 V.
 
 ![INT of the three actuator variants](doc/demo_int.png)
 

@@ -430,7 +430,7 @@ It stays out of CI for its time. The whole-driver benches run the same RTL in Ic
   step that lands on the threshold reads between the levels and is taken as the side it leans to.
 - **Trim on the model.** The model has no cal mode, so the model sweep trims against a 50 fF
   step onto a stuck-up switch's node behind 0.5 pF, at the corner's temperature, and takes the
-  lowest code that reads it as 0, as the production trim does with the reference.
+  code one above the lowest that reads it as 0, as the production trim does with the reference.
 
 ## CI time (design review R32)
 
