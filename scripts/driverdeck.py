@@ -110,7 +110,7 @@ def recoded(case, bit):
 
 
 def pwl_sequence(case):
-    """The sequencer's outputs at its counts, as sources with standard-cell edges."""
+    """The sequencer's outputs at its counts, as bench stimulus: sources with standard-cell edges."""
     drv = case.t_act + 2.5e-6
     blank = drv + T_BLANK_COUNTS * 1e-6
     strobe = drv + T_STROBE_COUNTS * 1e-6
@@ -201,6 +201,7 @@ def deck(case, netlist, klu=True):
         f".model switch_model actuator variant={case.variant}",
         "NACT node 0 switch_model",
     ]
+    # the capacitance step is bench stimulus, put onto the actuator's node by an ideal switch
     if case.step_ff:
         on = act + case.step_delay
         lines += [

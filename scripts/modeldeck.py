@@ -93,7 +93,7 @@ def deck(parameters, cases, vdd):
         ".model switch_v0 actuator variant=0",
         ".model switch_v1 actuator variant=1",
         ".model switch_v2 actuator variant=2",
-        ".model step_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e14)",
+        ".model step_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e14)",     # the step, bench stimulus
     ]
     for case in cases:
         lines += _subcircuit(case)
