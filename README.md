@@ -130,7 +130,9 @@ leakage, pedestal and clamp, the ladder law and the comparator with its offset, 
 strobe. The `model` bench fits its parameters at each corner from block runs (a sense fixture,
 the integrator with the comparator on INT, the ladder fed by the bias, the comparator's offset
 bench) and then runs the model and the transistors side by side on twelve cases (three actuator
-variants, 0.5 pF and 5 pF, 8.0 V and 10.0 V). The `model_sweep` bench takes the margin over 0.2 to
+variants, 0.5 pF and 5 pF, 8.0 V and 10.0 V). The six cases that share no fixture leg's conditions
+(the stuck-down switch behind both routings, the working one behind 5 pF) judge the model, and
+the other six are printed as `fit_error_mv`. The `model_sweep` bench takes the margin over 0.2 to
 2 Mohm of series resistance and the trimmed threshold on the model, and `make model-sweep` runs
 its long form (every trim code at both voltages). The datasheet has its curves.
 
