@@ -155,7 +155,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Stuck-up behind 5 pF reads 78 mV of INT more than behind 0.5 pF at ff_hot (budget 54 mV)
      - major
      - three keepers that run through the window were tried and undone, since the threshold failed under mismatch (design notes, R1); the 78 mV came from the rig's ideal bias and wide MP (R31)
-     - ``sense`` (``stuck_delta``): met, 39.0, 38.9 and 50.5 mV on the driver's own blocks; ``int_slope_mv_us`` printed; ``sense_settling`` open, SN moves 26 to 33 mV over the window
+     - ``sense`` (``stuck_delta``): met, 39.0, 38.9 and 50.5 mV on the driver's own blocks, 38 to 49 mV at the crossings; ``int_slope_mv_us`` printed; ``sense_settling`` open, SN moves 16 to 33 mV over the window
    * - R29
      - Reference delivers 50.4 fF at tt, 59.4 at ss_cold and 43.6 at ff_hot (row 47 to 53 fF)
      - major
@@ -165,7 +165,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - The cal state's limit cycle is not in ``signoff/pending`` and the stability row cannot see it
      - major
      - a transient figure of SN's swing in the cal state, as a row of the project's own (``cal_sn_swing``, at most 10 mV)
-     - ``sense`` (``cal_sn_pp_mv``): open, 2188, 1714 and 1947 mV at tt, ss_cold and ff_hot
+     - ``sense`` (``cal_sn_swing``): open, 2213, 1852 and 1899 mV at tt, ss_cold and ff_hot in the CI run on db573b4
    * - R31
      - Stability and sense rigs on ideal bias, a W=10 MP and an ideal INT; start-up bench on a resistor and one NMOS; logic at 1.8 V
      - major
@@ -175,4 +175,4 @@ exists and still misses, or that the part comes later, and the item is listed in
      - CI on a 2-core machine: 8879 CPU s on commit 4840a5b (9367 s on 9f759d8 held to two cores, 4797 s of wall time) against the landing's 120 min and a 5000 CPU s budget
      - major
      - the trim and the threshold's steps run on from saved states (ngspice snload, at 27 C only, where it loads right), the trim's bit search starts where a comparator without offset turns, the flip is searched on the threshold's own grid, the host clock is an event-driven source, steps set by what each bench reads, KLU where no state is loaded
-     - ``scripts/ci_cpu.sh``, table in the design notes: open: 6127 CPU s and 1319 s of wall time on f31508a, run on six of the eight cores, where a bench that the cuts did not touch reads 25 to 55 % more CPU time than held to two cores
+     - ``scripts/ci_cpu.sh``, table in the design notes: open: 5053 CPU s on 5d2a6de on the earlier machine; on this session's machine, held to two cores, 6005 CPU s on ed44fa3 and 6866 CPU s (3648 s of wall time) on db573b4, where the benches on the driver's own blocks (R31) added about 600 s

@@ -496,3 +496,41 @@ was missed by 53 s on the first machine, before the model's KLU cut (which saved
 the second), and by about 1000 s on the second, so `ci_cpu_time` stays in `signoff/pending` with
 the figure of the last whole run.
 
+Figures that moved with the cuts, at the corner named, before and after. From 9f759d8 to f31508a
+(saved states, branches run whole away from 27 C, KLU, the co-simulation's clock and steps): the
+wake-up to armed 6.50432 to 6.49982 us; the diagnosis margins at tt 575.11 and 568.06 to 574.01
+and 567.91 mV at 10 V and 460.65 and 448.02 to 459.28 and 448.43 mV at 8 V, at ss_cold 398.78 and
+401.92 to 397.41 and 402.82 mV at 8 V and 517.36 and 510.78 to 516.8 and 512.04 mV at 10 V, at
+ff_hot 618.96 and 619.19 to 618.19 and 620.03 mV at 10 V and 497.68 and 487.47 to 497.32 and
+486.87 mV at 8 V; INT with the clock stopped 0.73061 to 0.72464 V at ff_hot, 0.449396 to 0.446589 V
+at ss_cold and 0.623456 to 0.62281 V at tt; the model's worst case at ss_cold 16.559 to 16.694 mV;
+the sleep current 142.319 to 142.236 nA; the largest gate-source voltage 4.5599 to 4.5598 V at
+ff_hot and 4.5452 to 4.5444 V at tt; the time to a valid bit 220.504 to 220.5 us; threshold samples
+by up to 0.12 fF (sample 30 49.839 to 49.736 fF and 63.189 to 63.068 fF untrimmed, sample 5 44.307
+to 44.22 fF). From 5d2a6de to ed44fa3: the comparator's decision time 1031.6 ns at tt as before,
+1050 to 1049.9 ns at ss_cold; the model's judged cases at tt 0.569 to 9.439 mV against 0.529 to
+9.887 mV, and its fit cases 0.272 to 12.848 mV against 0.224 to 13.5 mV, where the solver moves the
+simplex fit. Every row met before is met after, and the same rows are pending.
+
+Cuts tried and not kept:
+- Steps of at most 10 ns on the comparator offset bench's first nine strobes moved 5 of the 30
+  samples by one bisection step and lost one value.
+- Trim bits with 100 ns edges in the ladder sweep moved the untrimmed threshold from 65.314 to
+  65.442 fF and the trimmed one from 50.112 to 50.094 fF, and saved no time.
+- KLU for the runs that save or load a state: loading a KLU snapshot crashes ngspice.
+- An operating point with itl1=1000 in place of gmin stepping took 1.0 s where it took 2.4 s, but
+  the comparator's latch landed in the other state (1.8 V against 0 V).
+- The model's fixture legs at 1, 3 and 2 pF of routing, so that no judged routing is in the fit,
+  left the model 0.014 to 72.708 mV off the transistors (working behind 0.5 pF at 10 V 670.18
+  against 597.47 mV, stuck-up behind 5 pF at 10 V 35.84 against 53.56 mV, with v_lin fitted at
+  0.010 against 0.040 and sr_floor at 5125 against 3810). The loop's fitted rates do not carry
+  over in routing, so the fixture keeps the product's two routings and the row judges the cases
+  that share no fixture leg's conditions.
+
+The benches on the driver's own blocks (design review R31) then added about 600 s. In the whole
+run on db573b4 (two cores, this session's machine) `.ci/run` took 6866 CPU s (6654 s user, 212 s
+system) and 3648 s of wall time. The sense bench took 291 s (53 s before), the sense fault's ten
+runs of it 298 s (54 s), startup 79 s (15 s), stability 57 s (8 s) and drive 44 s (5 s); the
+threshold bench took 2680 s in 365 runs, diagnosis 897 s, model 683 s, the comparator offset
+292 s and modes 261 s.
+
