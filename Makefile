@@ -10,7 +10,7 @@ OSDI   := build/osdi/actuator.osdi build/osdi/mintrip_model.osdi
 SEQ    := build/seq/mintrip_seq.vvp
 GATES  := build/seq/mintrip_seq_gates.spice
 
-.PHONY: all layout layout-png gates gates-sim test demo signoff crossings model-sweep clean
+.PHONY: all layout layout-png gates gates-sim test demo signoff crossings model-sweep threshold-mismatch clean
 
 LAYOUT_CELLS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
@@ -82,6 +82,14 @@ model-sweep: all
 	mkdir -p build/model_sweep
 	signoff sim signoff/mintrip.toml model_sweep_long --corner tt,ss_cold,ff_hot -j 3 \
 		--out build/model_sweep/run 2>&1 | tee build/model_sweep/run.log
+
+# the threshold under mismatch at ss_cold and ff_hot, outside CI for its time (about 200 CPU s a
+# sample, each branch away from 27 C run whole); the first ten samples of each
+THRESHOLD_SAMPLES ?= 10
+threshold-mismatch: all
+	mkdir -p build/threshold_mismatch
+	signoff sim signoff/mintrip.toml threshold --corner ss_cold,ff_hot --samples $(THRESHOLD_SAMPLES) \
+		--out build/threshold_mismatch/run 2>&1 | tee build/threshold_mismatch/run.log
 
 # the routed sequencer at transistor level, outside CI (about 900 CPU s a corner for the reset,
 # 1150 s for the sleep): its reset from VDDS at 0 V at every corner, and the sleep current at ff_hot

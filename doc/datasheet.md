@@ -225,10 +225,10 @@ sign-off run with its best figure.
   is taken.
 - **Series resistance above 1.4 Mohm behind 5 pF** (stretch, on the model). The 35 us blanking
   time is too short for the routing's time constant, and every variant reads 1.
-- **Threshold under mismatch at ss_cold and ff_hot.** It is not run, for CI time. Without
-  mismatch the threshold leaves about 1 fF to each end of its row there (35.95 fF at ff_hot
-  behind 5 pF, 63.54 fF at ss_cold behind 0.5 pF), and the spread under mismatch at tt is about
-  6 fF either side.
+- **Threshold under mismatch at ss_cold and ff_hot** (outside CI, `make threshold-mismatch`,
+  ten samples a corner). At ff_hot four of nine samples read 31.9 to 34.4 fF behind 5 pF, below
+  35 fF. At ss_cold nine samples read 53.4 to 64.3 fF, inside the row. One sample at each corner
+  gave no value (design notes).
 - **The sequencer's gate netlist in the sleep bench.** The sleep row is met with the header at
   transistor level and the sequencer in Icarus. The routed gate netlist at transistor level runs
   outside CI (`make gates-sim`) for its time. Its reset from VDDS at 0 V is right at every

@@ -304,9 +304,24 @@ code that reads it as 0, the threshold without mismatch read 45.93 to 52.48 fF a
 0.55 fF while ss_cold had 3 fF to spare. A code is about 1.5 fF at tt and ff_hot and 1.8 fF at
 ss_cold, so the trim now sets the code one above the one it finds (`AIM_CODES` in
 `scripts/trim.py`, and the model sweep's trim with it): 47.70 to 54.29, 55.42 to 63.54 and 35.95
-to 44.06 fF, with about 1 fF left at each end. The spread under mismatch at tt is about 6 fF
-either side, so we expect the threshold under mismatch at ss_cold and ff_hot to cross both ends.
-That run is not made, for CI time (design review R32), and it is listed in `signoff/pending`.
+to 44.06 fF, with about 1 fF left at each end. Under mismatch the ends do not hold. `make
+threshold-mismatch` (outside CI for its time, about 200 CPU s a sample) ran ten samples at each
+corner on commit 856b25b:
+
+| corner | behind 0.5 pF | behind 5 pF | samples with no value |
+|---|---|---|---|
+| ss_cold | 61.43 to 64.25 fF | 53.43 to 58.65 fF | sample 7 |
+| ff_hot | 40.83 to 46.03 fF | 31.92 to 37.12 fF, four samples below 35 | sample 4 |
+
+- At ff_hot sample 4 the trim stopped, since a code's run read the reference at 0.3163 V where the
+  sweep had read 0.3114 V (3 mV allowed). The trim is taken in the cal state, whose limit cycle
+  (design review R30) moves SN by about 2 V, so its reading of the reference depends on where
+  the cycle stands. We suspect that cycle, without having shown it.
+- At ss_cold sample 7 the trim ended at code 36 and the linear reading put the flip at 112 fF,
+  and the flip search found none in 12 runs. Its cause is not found.
+- The spread at ff_hot behind 5 pF (about 5 fF) on top of a reference 13.5 % low cannot fit
+  above 35 fF with one trim aim while ss_cold keeps under 65 fF. A smaller spread of the stuck
+  reading behind 5 pF (R28) or a reference that follows the MIM corner less would be needed.
 
 ## Sense node at int_run (design review R28)
 
