@@ -150,7 +150,7 @@ exists and still misses, or that the part comes later, and the item is listed in
      - Trimmed threshold without mismatch at 34.4 fF behind 5 pF at ff_hot (row 35 to 65 fF), 51.4 to 59.5 fF at ss_cold
      - major
      - R29's reference, and the trim set one code above the lowest code that reads the reference as 0, which centres the ff_hot and ss_cold ends in the row
-     - ``threshold`` at tt, ss_cold and ff_hot without mismatch (``threshold_corners``): met, 47.70 to 54.29, 55.42 to 63.54 and 35.95 to 44.06 fF; no mismatch run at ss_cold or ff_hot, for CI time (R32)
+     - ``threshold`` at tt, ss_cold and ff_hot without mismatch (``threshold_corners``): met, 47.70 to 54.29, 55.42 to 63.54 and 35.95 to 44.06 fF; under mismatch, outside CI (``make threshold-mismatch``, ten samples a corner), open: at ff_hot four of nine samples read 31.9 to 34.4 fF behind 5 pF
    * - R28
      - Stuck-up behind 5 pF reads 78 mV of INT more than behind 0.5 pF at ff_hot (budget 54 mV)
      - major
