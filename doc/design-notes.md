@@ -24,6 +24,12 @@ Failures met while building the driver, each with its cause and the fix that wen
   for each of 30 mismatch samples, still drives the sequencer's outputs from sources at the
   sequencer's own counts (35 and 215 cycles); the diagnosis, timing, power, sleep, stress and
   modes benches keep the sequencer in Icarus.
+- **A planted fault that no longer reached a bench.** The sense block's bare-diode fault patched
+  the schematic only, and since every bench simulates the sense block from its extracted layout,
+  the fault changed no figure and stood as a listed miss. It now patches the layout script as well
+  and rebuilds the layout in its copy. Run alone on 856b25b's tree (`signoff run` of a copy of
+  the configuration with this one fault, `--only faults`), the sense bench's margin fell to
+  -238 to -416 mV and the check passed.
 - **Ladder sweep cut one code short.** The trim search sweeps all 64 codes before the cal-mode
   actuation, and the return to the search's starting code fell on the last slot, so code 63 read
   as code 32 and the table was not monotonic. The sweep now has a 65th slot for the return.
