@@ -125,21 +125,23 @@ meas tran clamp_v find clampb at=45u
 meas tran ia find i(VIA) at=390u
 meas tran ic find i(VIC) at=440u
 meas tran ib find i(VIB) at=45u
-let lshift_ua = ia*1e6
-echo "lshift_ua = $&lshift_ua"
-let lshift_ua = ic*1e6
-echo "lshift_ua = $&lshift_ua"
-let lshift_ua = ib*1e6
-echo "lshift_ua = $&lshift_ua"
+* a name of its own for each figure: a measure that fails then prints an empty figure, never the
+* one before it
+let lshift_a = ia*1e6
+echo "lshift_ua = $&lshift_a"
+let lshift_c = ic*1e6
+echo "lshift_ua = $&lshift_c"
+let lshift_b = ib*1e6
+echo "lshift_ua = $&lshift_b"
 
 * TURN-OFF
 meas tran tdrv when v(ina)=$&half fall=1 td=440u
 meas tran toffa when clampa=0.5 fall=1 td=440u
 meas tran toffc when clampc=0.5 fall=1 td=440u
-let gate_off_ns = (toffa - tdrv)*1e9
-echo "gate_off_ns = $&gate_off_ns"
-let gate_off_ns = (toffc - tdrv)*1e9
-echo "gate_off_ns = $&gate_off_ns"
+let gate_off_a = (toffa - tdrv)*1e9
+echo "gate_off_ns = $&gate_off_a"
+let gate_off_c = (toffc - tdrv)*1e9
+echo "gate_off_ns = $&gate_off_c"
 
 * REFERENCE CHARGE
 * Each reference's charge over the voltage it reached, at VHV and at the other supply, as the
@@ -149,28 +151,28 @@ echo "gate_off_ns = $&gate_off_ns"
 let ctop = @c.xr.xct.c1[capacitance]
 let cmid = @c.xr.xcm.c1[capacitance]
 let ref_mim_ff = 1e15*ctop*cmid/(ctop + cmid)
-foreach k 1 2
-  if $k = 1
-    let sup = v(vhv)
-    let top = v(xr.top)
-    let meter = v(qm)
-  else
-    let sup = v(vhv2)
-    let top = v(xr2.top)
-    let meter = v(qm2)
-  end
-  meas tran ref_vhv_v find sup at=185u
-  meas tran q0 find meter at=4u
-  meas tran q1 find meter at=185u
-  meas tran q2 find meter at=231u
-  meas tran q3 find meter at=411u
-  meas tran vtop find top at=185u
-  let ref_idle_fc = 1e3*(q3 - q2)
-  let ref_charge_ff = 1e3*((q1 - q0) - (q3 - q2))/vtop
-  echo "ref_vhv_v = $&ref_vhv_v"
-  echo "ref_idle_fc = $&ref_idle_fc"
-  echo "ref_charge_ff = $&ref_charge_ff"
-end
+meas tran ref_vhv_a find v(vhv) at=185u
+meas tran q0a find v(qm) at=4u
+meas tran q1a find v(qm) at=185u
+meas tran q2a find v(qm) at=231u
+meas tran q3a find v(qm) at=411u
+meas tran vtop_a find v(xr.top) at=185u
+let ref_idle_a = 1e3*(q3a - q2a)
+let ref_charge_a = 1e3*((q1a - q0a) - (q3a - q2a))/vtop_a
+echo "ref_vhv_v = $&ref_vhv_a"
+echo "ref_idle_fc = $&ref_idle_a"
+echo "ref_charge_ff = $&ref_charge_a"
+meas tran ref_vhv_b find v(vhv2) at=185u
+meas tran q0b find v(qm2) at=4u
+meas tran q1b find v(qm2) at=185u
+meas tran q2b find v(qm2) at=231u
+meas tran q3b find v(qm2) at=411u
+meas tran vtop_b find v(xr2.top) at=185u
+let ref_idle_b = 1e3*(q3b - q2b)
+let ref_charge_b = 1e3*((q1b - q0b) - (q3b - q2b))/vtop_b
+echo "ref_vhv_v = $&ref_vhv_b"
+echo "ref_idle_fc = $&ref_idle_b"
+echo "ref_charge_ff = $&ref_charge_b"
 echo "ref_mim_ff = $&ref_mim_ff"
 let vupper = vecmax(abs(v(xr.top) - v(xr.mid)))
 let vupper2 = vecmax(abs(v(xr2.top) - v(xr2.mid)))

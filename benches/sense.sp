@@ -122,20 +122,34 @@ XCAL vhv vhvs vdd pdncal igcal ilcal lo lo keepc run armc refonc sncal refsw int
 tran 20n 226u 0 250n
 
 * SN OF THE STUCK SWITCHES OVER THE WINDOW
-foreach case u05 u50 d05 d50
-  meas tran hi max v(sn$case) from=45u to=225u
-  meas tran lo min v(sn$case) from=45u to=225u
-  let sn_err_mv = 1000*(hi - lo)
-  echo "sn_err_mv = $&sn_err_mv"
-end
+* a name of its own for each figure: a measure that fails then prints an empty figure, never the
+* one before it
+meas tran hi_u05 max v(snu05) from=45u to=225u
+meas tran lo_u05 min v(snu05) from=45u to=225u
+let sn_err_u05 = 1000*(hi_u05 - lo_u05)
+echo "sn_err_mv = $&sn_err_u05"
+meas tran hi_u50 max v(snu50) from=45u to=225u
+meas tran lo_u50 min v(snu50) from=45u to=225u
+let sn_err_u50 = 1000*(hi_u50 - lo_u50)
+echo "sn_err_mv = $&sn_err_u50"
+meas tran hi_d05 max v(snd05) from=45u to=225u
+meas tran lo_d05 min v(snd05) from=45u to=225u
+let sn_err_d05 = 1000*(hi_d05 - lo_d05)
+echo "sn_err_mv = $&sn_err_d05"
+meas tran hi_d50 max v(snd50) from=45u to=225u
+meas tran lo_d50 min v(snd50) from=45u to=225u
+let sn_err_d50 = 1000*(hi_d50 - lo_d50)
+echo "sn_err_mv = $&sn_err_d50"
 
 * SN OF THE WORKING SWITCH BACK BY THE STROBE
-foreach case w05 w50
-  meas tran before find v(sn$case) at=9u
-  meas tran after find v(sn$case) at=225u
-  let sn_return_mv = 1000*abs(after - before)
-  echo "sn_return_mv = $&sn_return_mv"
-end
+meas tran before_w05 find v(snw05) at=9u
+meas tran after_w05 find v(snw05) at=225u
+let sn_return_w05 = 1000*abs(after_w05 - before_w05)
+echo "sn_return_mv = $&sn_return_w05"
+meas tran before_w50 find v(snw50) at=9u
+meas tran after_w50 find v(snw50) at=225u
+let sn_return_w50 = 1000*abs(after_w50 - before_w50)
+echo "sn_return_mv = $&sn_return_w50"
 
 * INT AT THE STROBE
 meas tran iw05 find v(intw05) at=225u
@@ -144,35 +158,41 @@ meas tran iu05 find v(intu05) at=225u
 meas tran iu50 find v(intu50) at=225u
 meas tran id05 find v(intd05) at=225u
 meas tran id50 find v(intd50) at=225u
-let int_work_mv = 1000*iw05
-echo "int_work_mv = $&int_work_mv"
-let int_work_mv = 1000*iw50
-echo "int_work_mv = $&int_work_mv"
-let int_stuck_mv = 1000*iu05
-echo "int_stuck_mv = $&int_stuck_mv"
-let int_stuck_mv = 1000*iu50
-echo "int_stuck_mv = $&int_stuck_mv"
-let int_stuck_mv = 1000*id05
-echo "int_stuck_mv = $&int_stuck_mv"
-let int_stuck_mv = 1000*id50
-echo "int_stuck_mv = $&int_stuck_mv"
+let int_work_w05 = 1000*iw05
+echo "int_work_mv = $&int_work_w05"
+let int_work_w50 = 1000*iw50
+echo "int_work_mv = $&int_work_w50"
+let int_stuck_u05 = 1000*iu05
+echo "int_stuck_mv = $&int_stuck_u05"
+let int_stuck_u50 = 1000*iu50
+echo "int_stuck_mv = $&int_stuck_u50"
+let int_stuck_d05 = 1000*id05
+echo "int_stuck_mv = $&int_stuck_d05"
+let int_stuck_d50 = 1000*id50
+echo "int_stuck_mv = $&int_stuck_d50"
 let stuck_delta_mv = 1000*(iu50 - iu05)
 echo "stuck_delta_mv = $&stuck_delta_mv"
 
 * INT SLOPE AFTER INT_RUN
 * from 1 us after the reset opens, past its kick, over the next 4 us; the 5 pF case minus the
 * 0.5 pF case is M1's current still unsettled at int_run
-foreach case u05 u50 d05 d50
-  meas tran int_a find v(int$case) at=46u
-  meas tran int_b find v(int$case) at=50u
-  let int_slope_mv_us = 1000*(int_b - int_a)/4
-  echo "int_slope_mv_us = $&int_slope_mv_us"
-end
-meas tran su05a find v(intu05) at=46u
-meas tran su05b find v(intu05) at=50u
-meas tran su50a find v(intu50) at=46u
-meas tran su50b find v(intu50) at=50u
-let int_slope_delta_mv_us = 1000*((su50b - su50a) - (su05b - su05a))/4
+meas tran int_a_u05 find v(intu05) at=46u
+meas tran int_b_u05 find v(intu05) at=50u
+let int_slope_u05 = 1000*(int_b_u05 - int_a_u05)/4
+echo "int_slope_mv_us = $&int_slope_u05"
+meas tran int_a_u50 find v(intu50) at=46u
+meas tran int_b_u50 find v(intu50) at=50u
+let int_slope_u50 = 1000*(int_b_u50 - int_a_u50)/4
+echo "int_slope_mv_us = $&int_slope_u50"
+meas tran int_a_d05 find v(intd05) at=46u
+meas tran int_b_d05 find v(intd05) at=50u
+let int_slope_d05 = 1000*(int_b_d05 - int_a_d05)/4
+echo "int_slope_mv_us = $&int_slope_d05"
+meas tran int_a_d50 find v(intd50) at=46u
+meas tran int_b_d50 find v(intd50) at=50u
+let int_slope_d50 = 1000*(int_b_d50 - int_a_d50)/4
+echo "int_slope_mv_us = $&int_slope_d50"
+let int_slope_delta_mv_us = int_slope_u50 - int_slope_u05
 echo "int_slope_delta_mv_us = $&int_slope_delta_mv_us"
 
 let stuck_high = iu05
@@ -194,24 +214,52 @@ echo "margin_mv = $&margin_mv"
 
 * LOAD STEPS
 * time from each edge until SN stays within 2 mV of its settled value
-foreach k 1 2 3
-  meas tran up_end find v(snl$k) at=118u
-  meas tran dn_end find v(snl$k) at=225u
-  meas tran up_pk min v(snl$k) from=20u to=120u
-  let err_up = abs(v(snl$k) - up_end)
-  let err_dn = abs(v(snl$k) - dn_end)
-  * a step that never settles within 2 mV keeps these 1 s defaults and reads about 1e6 us
-  let up_t = 1
-  let dn_t = 1
-  meas tran up_t when err_up=2m cross=last from=20u to=118u
-  meas tran dn_t when err_dn=2m cross=last from=120u to=225u
-  let step_settle_us = (up_t - 20u)*1e6
-  echo "step_settle_us = $&step_settle_us"
-  let step_release_us = (dn_t - 120u)*1e6
-  echo "step_release_us = $&step_release_us"
-  let step_dip_mv = 1000*(up_end - up_pk)
-  echo "step_dip_mv = $&step_dip_mv"
-end
+* a step that never settles within 2 mV keeps the 1 s defaults and reads about 1e6 us
+meas tran up_end_1 find v(snl1) at=118u
+meas tran dn_end_1 find v(snl1) at=225u
+meas tran up_pk_1 min v(snl1) from=20u to=120u
+let err_up_1 = abs(v(snl1) - up_end_1)
+let err_dn_1 = abs(v(snl1) - dn_end_1)
+let up_t_1 = 1
+let dn_t_1 = 1
+meas tran up_t_1 when err_up_1=2m cross=last from=20u to=118u
+meas tran dn_t_1 when err_dn_1=2m cross=last from=120u to=225u
+let step_settle_1 = (up_t_1 - 20u)*1e6
+echo "step_settle_us = $&step_settle_1"
+let step_release_1 = (dn_t_1 - 120u)*1e6
+echo "step_release_us = $&step_release_1"
+let step_dip_1 = 1000*(up_end_1 - up_pk_1)
+echo "step_dip_mv = $&step_dip_1"
+meas tran up_end_2 find v(snl2) at=118u
+meas tran dn_end_2 find v(snl2) at=225u
+meas tran up_pk_2 min v(snl2) from=20u to=120u
+let err_up_2 = abs(v(snl2) - up_end_2)
+let err_dn_2 = abs(v(snl2) - dn_end_2)
+let up_t_2 = 1
+let dn_t_2 = 1
+meas tran up_t_2 when err_up_2=2m cross=last from=20u to=118u
+meas tran dn_t_2 when err_dn_2=2m cross=last from=120u to=225u
+let step_settle_2 = (up_t_2 - 20u)*1e6
+echo "step_settle_us = $&step_settle_2"
+let step_release_2 = (dn_t_2 - 120u)*1e6
+echo "step_release_us = $&step_release_2"
+let step_dip_2 = 1000*(up_end_2 - up_pk_2)
+echo "step_dip_mv = $&step_dip_2"
+meas tran up_end_3 find v(snl3) at=118u
+meas tran dn_end_3 find v(snl3) at=225u
+meas tran up_pk_3 min v(snl3) from=20u to=120u
+let err_up_3 = abs(v(snl3) - up_end_3)
+let err_dn_3 = abs(v(snl3) - dn_end_3)
+let up_t_3 = 1
+let dn_t_3 = 1
+meas tran up_t_3 when err_up_3=2m cross=last from=20u to=118u
+meas tran dn_t_3 when err_dn_3=2m cross=last from=120u to=225u
+let step_settle_3 = (up_t_3 - 20u)*1e6
+echo "step_settle_us = $&step_settle_3"
+let step_release_3 = (dn_t_3 - 120u)*1e6
+echo "step_release_us = $&step_release_3"
+let step_dip_3 = 1000*(up_end_3 - up_pk_3)
+echo "step_dip_mv = $&step_dip_3"
 
 * CAL
 * SN's swing in the cal state, from the sink's turn-on with KEEP to ref_on

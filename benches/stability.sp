@@ -81,20 +81,85 @@ XG vhv vdd sng cpg snsg vth ilg pdng rig cp=0.5p iload=0 keep=1 drv=0 rel=0
 ac dec 40 10 100meg
 
 * SN LOOP
-foreach case a b c d e f g
-  let tsn = -v(sn$case)/v(sns$case)
-  let tdb = db(tsn)
-  let tph = 180/pi*cph(tsn)
-  meas ac fc when tdb=0 fall=last
-  meas ac phc find tph at=fc
-  let phase_margin_deg = 180 + phc
-  if phase_margin_deg > 180
-    let phase_margin_deg = phase_margin_deg - 360
-  end
-  echo "phase_margin_deg = $&phase_margin_deg"
-  let unity_gain_khz = fc/1e3
-  echo "unity_gain_khz = $&unity_gain_khz"
+* a name of its own for each case: a measure that fails then prints an empty figure, never the
+* one before it
+let tdb_a = db(-v(sna)/v(snsa))
+let tph_a = 180/pi*cph(-v(sna)/v(snsa))
+meas ac fc_a when tdb_a=0 fall=last
+meas ac phc_a find tph_a at=fc_a
+let pm_a = 180 + phc_a
+if pm_a > 180
+  let pm_a = pm_a - 360
 end
+echo "phase_margin_deg = $&pm_a"
+let unity_a = fc_a/1e3
+echo "unity_gain_khz = $&unity_a"
+let tdb_b = db(-v(snb)/v(snsb))
+let tph_b = 180/pi*cph(-v(snb)/v(snsb))
+meas ac fc_b when tdb_b=0 fall=last
+meas ac phc_b find tph_b at=fc_b
+let pm_b = 180 + phc_b
+if pm_b > 180
+  let pm_b = pm_b - 360
+end
+echo "phase_margin_deg = $&pm_b"
+let unity_b = fc_b/1e3
+echo "unity_gain_khz = $&unity_b"
+let tdb_c = db(-v(snc)/v(snsc))
+let tph_c = 180/pi*cph(-v(snc)/v(snsc))
+meas ac fc_c when tdb_c=0 fall=last
+meas ac phc_c find tph_c at=fc_c
+let pm_c = 180 + phc_c
+if pm_c > 180
+  let pm_c = pm_c - 360
+end
+echo "phase_margin_deg = $&pm_c"
+let unity_c = fc_c/1e3
+echo "unity_gain_khz = $&unity_c"
+let tdb_d = db(-v(snd)/v(snsd))
+let tph_d = 180/pi*cph(-v(snd)/v(snsd))
+meas ac fc_d when tdb_d=0 fall=last
+meas ac phc_d find tph_d at=fc_d
+let pm_d = 180 + phc_d
+if pm_d > 180
+  let pm_d = pm_d - 360
+end
+echo "phase_margin_deg = $&pm_d"
+let unity_d = fc_d/1e3
+echo "unity_gain_khz = $&unity_d"
+let tdb_e = db(-v(sne)/v(snse))
+let tph_e = 180/pi*cph(-v(sne)/v(snse))
+meas ac fc_e when tdb_e=0 fall=last
+meas ac phc_e find tph_e at=fc_e
+let pm_e = 180 + phc_e
+if pm_e > 180
+  let pm_e = pm_e - 360
+end
+echo "phase_margin_deg = $&pm_e"
+let unity_e = fc_e/1e3
+echo "unity_gain_khz = $&unity_e"
+let tdb_f = db(-v(snf)/v(snsf))
+let tph_f = 180/pi*cph(-v(snf)/v(snsf))
+meas ac fc_f when tdb_f=0 fall=last
+meas ac phc_f find tph_f at=fc_f
+let pm_f = 180 + phc_f
+if pm_f > 180
+  let pm_f = pm_f - 360
+end
+echo "phase_margin_deg = $&pm_f"
+let unity_f = fc_f/1e3
+echo "unity_gain_khz = $&unity_f"
+let tdb_g = db(-v(sng)/v(snsg))
+let tph_g = 180/pi*cph(-v(sng)/v(snsg))
+meas ac fc_g when tdb_g=0 fall=last
+meas ac phc_g find tph_g at=fc_g
+let pm_g = 180 + phc_g
+if pm_g > 180
+  let pm_g = pm_g - 360
+end
+echo "phase_margin_deg = $&pm_g"
+let unity_g = fc_g/1e3
+echo "unity_gain_khz = $&unity_g"
 
 * CASCODE LOOP
 let hc = v(xa.xsense.d2)/v(sna)
