@@ -24,6 +24,13 @@ Failures met while building the driver, each with its cause and the fix that wen
   for each of 30 mismatch samples, still drives the sequencer's outputs from sources at the
   sequencer's own counts (35 and 215 cycles); the diagnosis, timing, power, sleep, stress and
   modes benches keep the sequencer in Icarus.
+- **A failed measure printed the figure before it.** In the drive, sense and stability decks a
+  loop measured each case into the same vectors, so a `meas` that failed (a crossing not found,
+  a time out of range) left the last case's value in place and the figure was printed again,
+  plausible and wrong. ngspice 45 keeps a vector after `unlet` in batch mode, so the loops are
+  written out with vectors of their own per case: a failed measure now prints an empty figure.
+  The figures of the three benches at tt, ss_cold and ff_hot are the same as in the CI run on
+  db573b4 (commit f74097b).
 - **A planted fault that no longer reached a bench.** The sense block's bare-diode fault patched
   the schematic only, and since every bench simulates the sense block from its extracted layout,
   the fault changed no figure and stood as a listed miss. It now patches the layout script as well
