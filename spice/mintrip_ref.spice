@@ -26,7 +26,7 @@ XMT2 TD ARMB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=
 XMMD TOP ARMB MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ARM INVERTER
-* minimum devices: it drives only the three discharge gates, and its edge times do not matter
+* minimum devices: it drives only the three discharge gates, whose edges need not be fast against the cal sequence's 1 us steps
 XAP ARMB ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XAN ARMB ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
