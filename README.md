@@ -105,6 +105,10 @@ From `signoff run signoff/mintrip.toml in .ci/run on a clean clone, 2026-12-23, 
 
 <!-- end of results -->
 
+The stability figure is taken with at least 10 nA of load current on OUT. With no load current the
+row fails. The margin at the end of blanking behind 0.5 pF is below 45 deg, and in the window with a
+stuck switch or in the cal window the loop does not regulate SN (see Sense node settling).
+
 ## Layout
 
 The sense block, the integrator, the trim ladder and the comparator are drawn, each by a short

@@ -79,8 +79,9 @@ Counts are clock cycles of the 1 MHz clock after the event; all are parameters o
 
 In cal mode (production trim at 10.0 V and 27 C) MP and MB stay off and OUT stays low. The keeper
 sets SN, the 50 fF reference is switched onto SN once INT runs, and its charge alone is integrated
-and strobed at the same counts. The trim procedure (`scripts/trim.py`) reads VTH across the
-codes, picks the code from the ladder table and confirms it on the comparator's bit.
+and strobed at the same counts. The trim procedure (`scripts/trim.py`) reads VTH across the codes
+for a starting code, then searches by the comparator's bit for the lowest code that reads the
+reference as 0, and sets the code one above it.
 
 ## Results at each corner
 
@@ -164,6 +165,10 @@ and hold figures are the worst of its own slow (ss, 100 C, 1.60 V) and fast (ff,
 timing with a 5% derate. Rows missed at a corner are listed in `signoff/pending`, and stretch rows
 gate nothing.
 
+The stability figure is taken with at least 10 nA of load current on OUT. With no load current the
+row fails. The margin at the end of blanking behind 0.5 pF is below 45 deg, and in the window with a
+stuck switch or in the cal window the loop does not regulate SN (see Sense node settling).
+
 ## Main curves
 
 ![INT of the three actuator variants at 8.0 V and 10.0 V](demo_int.png)
@@ -233,3 +238,7 @@ sign-off run with its best figure.
   transistor level and the sequencer in Icarus. The routed gate netlist at transistor level runs
   outside CI (`make gates-sim`) for its time. Its reset from VDDS at 0 V is right at every
   corner, and its sleep current after a short actuation is 119.4 nA at ff_hot.
+- **Stability with no load current** (the stability row). The stability figure is taken with at
+  least 10 nA of load current on OUT. With no load current the row fails. The margin at the end of
+  blanking behind 0.5 pF is below 45 deg, and in the window with a stuck switch or in the cal window
+  the loop does not regulate SN (see Sense node settling).
