@@ -222,10 +222,10 @@ sign-off run with its best figure.
   pair alone moves by +14.7% and -13.5% there, the kit's capacitor corners, against the row's 6%.
   The threshold after trim meets its row at every corner, because the trim takes the reference as
   it is and sets the code one above the lowest that reads it as 0.
-- **Sense node settling** (a project row, 2 mV). SN moves up to 26 to 38 mV over the window with
+- **Sense node settling** (a project row, 2 mV). SN moves up to 26 to 33 mV over the window with
   a stuck switch, after three recorded attempts for the loop and three for a keeper through the
   window. The stuck reading that it feeds meets its 54 mV budget at every corner.
-- **SN in the cal state** (a project row, 10 mV). SN swings 60 to 860 mV peak to peak from the
+- **SN in the cal state** (a project row, 10 mV). SN swings 1.9 to 2.2 V peak to peak from the
   wake to ref_on, a limit cycle of the SN loop with the sink on, in the state in which the trim
   is taken.
 - **Series resistance above 1.4 Mohm behind 5 pF** (stretch, on the model). The 35 us blanking
@@ -237,7 +237,11 @@ sign-off run with its best figure.
 - **The sequencer's gate netlist in the sleep bench.** The sleep row is met with the header at
   transistor level and the sequencer in Icarus. The routed gate netlist at transistor level runs
   outside CI (`make gates-sim`) for its time. Its reset from VDDS at 0 V is right at every
-  corner, and its sleep current after a short actuation is 119.4 nA at ff_hot.
+  corner.
+- **Sleep current after a short actuation.** With act released before blanking ends, the current
+  at ff_hot rises from 148 nA at 200 us to 359 nA at 500 us (311 nA on average over 400 to
+  500 us), with the sequencer in Icarus as with its gates. After a whole actuation it is 142 nA.
+  The drifting node is not found.
 - **Stability with no load current** (the stability row). The stability figure is taken with at
   least 10 nA of load current on OUT. With no load current the row fails. The margin at the end of
   blanking behind 0.5 pF is below 45 deg, and in the window with a stuck switch or in the cal window
