@@ -150,9 +150,8 @@ the routed block at each corner with a 5% derate. `make gates` writes its routed
 netlist and that netlist on the kit's cell subcircuits, and `make gates-sim` runs it at
 transistor level behind the VDDS header (`signoff/gates.toml`, outside CI for its time): the reset
 from VDDS at 0 V at every corner, and the sleep current at ff_hot. The sleep bench in CI runs the
-sequencer in Icarus behind the header. The gate-level sleep run reads 119.4 nA at ff_hot after a
-short actuation, as the co-simulation does on the same timeline, and stays listed in
-`signoff/pending` because it runs outside CI.
+sequencer in Icarus behind the header. The gate-level sleep run reads 311 nA after a short
+actuation, as the co-simulation does on the same timeline, and is listed in `signoff/pending`.
 
 ## Use
 

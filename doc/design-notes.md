@@ -152,29 +152,11 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
 - **Wake at 8.0 V.** A wake leaves SN near VHV, and a sink of three units took longer than the
   14 us to act to bring it down, so MP shared SN's charge with a 0.5 pF load, SN stayed above VR
   and the working switch read 0.30 V at 8.0 V. Twelve sink units bring it down in time.
-- **Sleep current, the mirror gate left free.** The sleep bench read 142 to 161 nA at ff_hot from
-  700 to 800 us, 250 to 350 us after the bias stopped, while a DC operating point of the sleep
-  state gave 0.73 to 0.86 uA. The bench read the current before it had settled. With the bias off,
-  NB and NBC sit at 0 V and VR at VHV, so NB (the OTA's input device on VR) ties G to the tail T
-  and nothing holds either node. Both leak to about 1.8 V below VHV over milliseconds, M1 lifts SN
-  to VHV, and M2's current runs through the cascode into INT, which the integrator's reset holds at
-  VSS. The sleep bench now reads the current 3 ms into a sleep, once powered up from 0 V into sleep
-  and once after an actuation, and on commit 9c3f99c it read 863 nA and 597 nA. A long PMOS diode
-  from VHV to G, tried earlier, fixed the operating point but cost the stuck reading (58 mV) and
-  the cal settling, because it also conducts while the loop runs. The fix is a switch XSH from VHV
-  to G that is on only while the bias is powered down. Its gate GH comes from the bias, where XHU,
-  gated by VR, holds GH at VHV while the bias runs. In sleep PDB pulls GH down through a stack in
-  weak inversion (3.6 nA at ff 85 C) until three PMOS diodes from VHV stop it 1.8 to 1.9 V below
-  VHV. A pull-down that draws nothing in sleep would need a reference, and sleep has none, so GH
-  costs these few nA. Settled, the driver now draws 119 nA at ff_hot both ways, 36 nA at tt and
-  3.4 nA at ss_cold, G sits within 10 uV of VHV, and the switch's gate-source reaches at most
-  2.9 V, on the supply ramp at ss_cold (probe runs of the sleep deck at each corner). The redrawn sense
-  block gives G 3.8 fF more of drain and wire, and with it the stuck-up switch behind 0.5 pF at
-  ss_cold moves SN 38.0 mV over the window instead of 31.0 mV (sense node settling, already
-  listed) and reads 27.4 mV of stuck delta instead of 38.9 mV. The same 4 fF added to G of the
-  old drawn block moved that case alike. Placing the switch beside PF, where G adds only 1 fF,
-  read 42.0 mV there, so the first placement stays. The cal state's SN swing, which starts from
-  the wake, fell from 1.9 to 2.2 V to 60 to 860 mV once G starts the wake at VHV.
+- **Sleep operating point.** PF blocks the OTA load's path to G, so in a DC operating point of
+  sleep G sits at 8.2 V and the block draws 0.73 uA at ff_hot. After an actuation and a sleep the
+  transient sleep bench reads 161 nA for the whole driver at ff_hot, inside the limit. A long PMOS
+  diode from VHV to G fixed the operating point but cost the stuck reading (58 mV) and the cal
+  settling, so it was not kept.
 
 ## Bias over corners (design review R6, R15, R25)
 
@@ -447,11 +429,12 @@ It stays out of CI for its time. The whole-driver benches run the same RTL in Ic
   5.5 us after en at tt and ff_hot and 6.5 us at ss_cold at both wakes, every trim bit was right,
   and VDDS sat at 0.015 to 0.018 mV asleep, for 800 to 940 CPU s a corner.
 - **Sleep after a short actuation.** The gate-level sleep deck releases act before blanking ends
-  and lets en fall at 20 us, so that the clock stops. Its current at ff_hot rose from 148 nA at
-  200 us to 359 nA at 500 us, and the same timeline with the sequencer in Icarus read 315 nA.
-  The drifting node was the sense mirror's gate G (section Sense node settling, sleep current).
-  With G held in sleep the gate-level deck reads 119.4 nA from 400 to 500 us (`make gates-sim`
-  sleep run on the tree of this change), and the Icarus timeline 119.5 nA, settling at 119.1 nA.
+  and lets en fall at 20 us, so that the clock stops. Its current at ff_hot does not settle: 148 nA
+  at 200 to 220 us, 266 nA at 400 to 420 us and 359 nA at 480 to 500 us, 311 nA on average over
+  400 to 500 us (1146 CPU s). The same timeline with the sequencer in Icarus reads 315 nA, so the
+  gates add a few nA at most, and some node on the VHV side drifts after a short actuation. The
+  sleep bench, after a whole actuation, reads 142 nA. The cause is not found, and both items are
+  listed in `signoff/pending`.
 
 ## Driver model
 
