@@ -158,6 +158,15 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
   diode from VHV to G fixed the operating point but cost the stuck reading (58 mV) and the cal
   settling, so it was not kept.
 
+- **Sleep switch on G, tried and withdrawn.** With the bias off nothing holds G, which leaks to
+  about 1.8 V below VHV, and the settled sleep current is 863 nA at ff_hot (sleep bench). A
+  minimum PMOS from VHV to G, gated by a node GH that the bias pulls 1.8 to 1.9 V below VHV only
+  in sleep (3.6 nA through a stack in weak inversion, three PMOS diodes as its stop), brought the
+  settled current to 119 nA. It broke the wake: SN no longer starts near VHV, and in the whole
+  driver at tt and 8.0 V SN fell to 4.14 V during blanking, so the diagnosis failed (CI run on
+  ea930d5). A second switch from VHV to SN on GH kept SN at 7.03 V in a probe of that run's
+  deck, and is the next step. The sleep current stays listed.
+
 ## Bias over corners (design review R6, R15, R25)
 
 - **VR moved with temperature.** Every output of the beta multiplier is PTAT, and VHV - VR is the
