@@ -115,6 +115,10 @@ set rows {
         gap 1.0
         mos XMA pfet 0.42 20 1 {AD VHV} G VHV
         gap 1.0
+        mos XSH pfet 0.42 1 1 {G VHV} GH VHV
+        gap 1.0
+        mos XSHN pfet 0.42 1 1 {SN VHV} GH VHV
+        gap 1.0
         mos XBD pfet 2 4 1 {BF VHV} BG VHV
         mos XBP pfet 2 4 1 {F VHV} BG VHV
         gap 0.8  tap VHV 2 VHV
@@ -182,7 +186,7 @@ set rows {
 # clearance between a row's diffusion and the next row's gate contacts: wells of different nets
 # must stay 2 um apart
 array set clearance {P3 4.0 N1 3.0}
-set ports {VHV SN INT VR NB NBC KEEP VSS SNS}
+set ports {VHV SN INT VR NB NBC KEEP VSS SNS GH}
 
 # track order where it matters: VHV runs between SN and the mirror output and cascode nets
 array set order {1,upper {SN VHV D2 GC}}

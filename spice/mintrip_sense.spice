@@ -1,4 +1,4 @@
-.subckt mintrip_sense VHV SN INT VR NB NBC KEEP VSS SNS
+.subckt mintrip_sense VHV SN INT VR NB NBC KEEP VSS SNS GH
 
 * MIRROR
 * units of W=5 L=4: long L for output resistance and weak-inversion matching; M1 = 2 units, M2 = 3 units sets beta = 1.5
@@ -21,6 +21,14 @@ XNB G VR T VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XPA XA XA VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB F XA VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPF G VR F F sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; compensation cascode, own well; short for headroom under PB
+
+* SLEEP HOLD
+* With the bias off VR sits at VHV and NB ties G to the tail, and nothing else holds either node.
+* The bias pulls GH about 1.8 V below VHV while it is powered down, so XSH keeps M1 and M2 off in
+* sleep. XSHN holds SN at VHV as well: the wake starts with SN at VHV and the sink brings it to VR
+* before act, and with M1 off nothing else would hold SN up.
+XSH G GH VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; minimum width: off while awake, its leakage into G is pA
+XSHN SN GH VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; minimum width: off while awake, its leakage into SN is pA
 
 * G CLAMP
 * With a stuck switch M1 has nothing to feed in the window, so the OTA drives G to its rail. Eight
