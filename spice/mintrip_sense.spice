@@ -33,15 +33,17 @@ XSHN SN GH VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=
 * G CLAMP
 * With a stuck switch M1 has nothing to feed in the window, so the OTA drives G to its rail. Eight
 * copies of PF take over below F and keep PF saturated: if PF cuts off, F jumps to VHV and CM
-* lifts SN with it. They drain into T2, not VSS: 9 V of gate-drain drew several nA of GIDL from G.
-XGL1 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL2 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL3 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL4 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL5 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL6 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL7 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL8 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lifts SN with it. They drain into YC, the sink's input, and not into the tail: at a wake with SN
+* above VR they would take half the tail from NA, and the sink, which starts at two thirds, would
+* never turn on. YC also keeps their gate-drain small: 9 V on VSS drew several nA of GIDL from G.
+XGL1 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL2 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL3 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL4 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL5 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL6 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL7 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL8 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail stack: two PMOS diodes drop about 2.6 V so that the NBC cascode stays below 4 V of Vds
 XTD1 T1 T1 T T sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
