@@ -8,7 +8,7 @@ VPDS pds 0 {vdd}
 RPD pds pd_n 1k
 
 * STEADY INSTANCE
-X1 vdd vhv 0 pd_n nb nbc vr il ig hv_ok gh mintrip_bias
+X1 vdd vhv 0 pd_n nb nbc vr il ig hv_ok mintrip_bias
 * users' unit sink on NB and NBC
 XL1 dl1 nbc ls1 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 XL2 ls1 nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
@@ -28,11 +28,11 @@ XVT tl nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 * VHV ramps at 1 V/ms (slow) and 0.1 V/us (fast) with the bias already awake
 VHS hss 0 PWL(0 0 0.1m 0 8.6m 8.5)
 RHS hss hs 10
-X2 vdd hs 0 pd_n nb2 nbc2 vr2 il2 ig2 hvok2 gh2 mintrip_bias
+X2 vdd hs 0 pd_n nb2 nbc2 vr2 il2 ig2 hvok2 mintrip_bias
 XLD2 il2 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
 VHF hfs 0 PWL(0 0 0.1m 0 0.185m 8.5)
 RHF hfs hf 10
-X3 vdd hf 0 pd_n nb3 nbc3 vr3 il3 ig3 hvok3 gh3 mintrip_bias
+X3 vdd hf 0 pd_n nb3 nbc3 vr3 il3 ig3 hvok3 mintrip_bias
 XLD3 il3 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
 
 .save v(vhv) v(vr) v(hs) v(hf) v(hvok2) v(hvok3) i(VL1) i(VLD) i(VIG) v(vdd)

@@ -40,10 +40,10 @@ XC vhc 0 inc gb mintrip_lshift
 * BIAS, SENSE AND INTEGRATOR
 * SN is held at VR by the sense block, as in the driver. IL feeds a 0.5 Mohm ladder and IG the
 * release timer's capacitor.
-XBIAS vdd vhv 0 pd_n nb nbc vr il ig hv_ok gh mintrip_bias
+XBIAS vdd vhv 0 pd_n nb nbc vr il ig hv_ok mintrip_bias
 XLD il 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
 XTM ig 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XSENSE vhv sn int vr nb nbc keep 0 sn gh mintrip_sense
+XSENSE vhv sn int vr nb nbc keep 0 sn mintrip_sense
 XINTEG int run 0 vdd mintrip_integ
 VIR sn snr 0
 
@@ -56,10 +56,10 @@ XR vhv snr gr arm 0 vdd mintrip_ref
 * 8.0 V, so that the reference is read at both ends of the supply range at every corner.
 VHVS2 vhvs2 0 {vhv > 9 ? 8.0 : 10.0}
 RHV2 vhvs2 vhv2 10
-XBIAS2 vdd vhv2 0 pd_n nb2 nbc2 vr2 il2 ig2 hv_ok2 gh2 mintrip_bias
+XBIAS2 vdd vhv2 0 pd_n nb2 nbc2 vr2 il2 ig2 hv_ok2 mintrip_bias
 XLD2 il2 0 0 sky130_fd_pr__res_high_po w=0.35 l=500
 XTM2 ig2 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XSENSE2 vhv2 sn2 int2 vr2 nb2 nbc2 keep 0 sn2 gh2 mintrip_sense
+XSENSE2 vhv2 sn2 int2 vr2 nb2 nbc2 keep 0 sn2 mintrip_sense
 XINTEG2 int2 run 0 vdd mintrip_integ
 XA2 vhv2 0 0 gp2 mintrip_lshift
 XB2 vhv2 0 inb gr2 mintrip_lshift

@@ -13,9 +13,8 @@ XMNS ncs ncs 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 VKEEP keep 0 0
 
 * BLOCK
-* SNS is tied to SN as the top level ties it; INT is held at 0.3 V through VINT; GH sits at VHV
-* as the bias holds it while awake
-XS vhv sn int vr nb nbc keep 0 sn vhv mintrip_sense
+* SNS is tied to SN as the top level ties it; INT is held at 0.3 V through VINT
+XS vhv sn int vr nb nbc keep 0 sn mintrip_sense
 VINT int 0 0.3
 
 * LOAD

@@ -74,11 +74,11 @@ def sense_deck(vhv):
         "",
         "* LEG",
         ".subckt leg vhv vdd pd_n drv rel keep byp refon arm int node sn",
-        "XB vdd vhv 0 pd_n nb nbc vr il ig hv_ok gh mintrip_bias",
+        "XB vdd vhv 0 pd_n nb nbc vr il ig hv_ok mintrip_bias",
         "XLSA vhv 0 drv gp mintrip_lshift",
         "XLSB vhv 0 refon gr mintrip_lshift",
         "XLSC vhv 0 byp gb mintrip_lshift",
-        "XS vhv sn int vr nb nbc keep 0 sn gh mintrip_sense",
+        "XS vhv sn int vr nb nbc keep 0 sn mintrip_sense",
         "XO vhv sn gp gb rel out 0 vdd mintrip_out",
         "XR vhv sn gr arm 0 vdd mintrip_ref",
         "Rser out node 1meg",
@@ -104,8 +104,8 @@ def sense_deck(vhv):
         "",
         "* MIRROR LEG",
         "* SN loaded by a current alone; KEEP high for a while at the middle load",
-        "XBM vdd vhv 0 pd_n nbm nbcm vrm ilm igm hv_okm ghm mintrip_bias",
-        "XSM vhv snm intm vrm nbm nbcm keepm 0 snm ghm mintrip_sense",
+        "XBM vdd vhv 0 pd_n nbm nbcm vrm ilm igm hv_okm mintrip_bias",
+        "XSM vhv snm intm vrm nbm nbcm keepm 0 snm mintrip_sense",
         f"ILM snm 0 PWL({' '.join(points)})",
         f"VKM keepm 0 PWL(0 0 {rise:.9g} 0 {rise + 5e-9:.9g} {{vdd}} {fall:.9g} {{vdd}} "
         f"{fall + 5e-9:.9g} 0)",
@@ -180,7 +180,7 @@ def ladder_deck():
         k = f"{vhv:g}".replace(".", "p")
         lines += [
             f"VH{k} vhv{k} 0 {vhv:g}",
-            f"XB{k} vdd vhv{k} 0 pd_n nb{k} nbc{k} vr{k} il{k} ig{k} hv_ok{k} gh{k} mintrip_bias",
+            f"XB{k} vdd vhv{k} 0 pd_n nb{k} nbc{k} vr{k} il{k} ig{k} hv_ok{k} mintrip_bias",
             f"XD{k} vdd 0 il{k} pd_n t0 t1 t2 t3 t4 t5 vth{k} mintrip_dac",
         ]
         saved += [f"v(vth{k})", f"v(vr{k})"]

@@ -9,12 +9,12 @@ mintrip_sense: actuation settling, stuck readings, load steps and the cal refere
 * PD_N is a steady logic level. The sequencer's outputs come from the sources below through 1 kohm.
 * VDDS feeds only the sequencer. One case's IL feeds the ladder that sets the comparators' VTH.
 .subckt rig VHV VHVS VDD PD_N IG IL DRVS RELS KEEPS RUNS ARMS REFONS SN SNR INT INTC OUT CP cp=0.5p
-XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK GH mintrip_bias
+XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK mintrip_bias
 XLSA VHV 0 DRV GP mintrip_lshift
 XLSB VHV 0 REFON GR mintrip_lshift
 XLSC VHV 0 BYP GB mintrip_lshift
 XOUT VHV SN GP GB REL OUT 0 VDD mintrip_out
-XSENSE VHVS SN INT VR NB NBC KEEP 0 SN GH mintrip_sense
+XSENSE VHVS SN INT VR NB NBC KEEP 0 SN mintrip_sense
 XREF VHV SNR GR ARM 0 VDD mintrip_ref
 XINTEG INTC RUN 0 VDD mintrip_integ
 

@@ -9,12 +9,12 @@ mintrip_sense: loop gain of the SN loop and of the output-cascode loop
 * case's IL feeds the ladder that sets the comparators' VTH.
 .subckt rig VHV VDD SN CP SNS VTH IL PD_N cp=0.5p iload=10n drv=1 rel=1 keep=0 run=0 arm=0 refon=0 byp=0
 XPWR VDD 0 EN DRV IG VDDS POR_N PD_N GUARD mintrip_pwr
-XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK GH mintrip_bias
+XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK mintrip_bias
 XLSA VHV 0 DRV GP mintrip_lshift
 XLSB VHV 0 REFON GR mintrip_lshift
 XLSC VHV 0 BYP GB mintrip_lshift
 XOUT VHV SN GP GB REL OUT 0 VDD mintrip_out
-XSENSE VHV SN INT VR NB NBC KEEP 0 SNS GH mintrip_sense
+XSENSE VHV SN INT VR NB NBC KEEP 0 SNS mintrip_sense
 XREF VHV SN GR ARM 0 VDD mintrip_ref
 XINTEG INT RUN 0 VDD mintrip_integ
 XCOMP VDD 0 INT VTH CLK Q mintrip_comp

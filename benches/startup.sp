@@ -10,8 +10,8 @@ mintrip startup bench: bias from power-down, supplies ramped and PD_N rising
 * and code come from the sources below through 1 kohm. IL reaches the ladder through a current probe.
 .subckt rig VHV VDD ENS IL ILP
 XPWR VDD 0 EN DRV IG VDDS POR_N PD_N GUARD mintrip_pwr
-XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK GH mintrip_bias
-XSENSE VHV SN INT VR NB NBC KEEP 0 SN GH mintrip_sense
+XBIAS VDD VHV 0 PD_N NB NBC VR IL IG HV_OK mintrip_bias
+XSENSE VHV SN INT VR NB NBC KEEP 0 SN mintrip_sense
 XINTEG INT RUN 0 VDD mintrip_integ
 XDAC VDD 0 ILP PD_N T0 T1 T2 T3 T4 T5 VTH mintrip_dac
 

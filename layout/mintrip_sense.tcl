@@ -115,10 +115,6 @@ set rows {
         gap 1.0
         mos XMA pfet 0.42 20 1 {AD VHV} G VHV
         gap 1.0
-        mos XSH pfet 0.42 1 1 {G VHV} GH VHV
-        gap 1.0
-        mos XSHN pfet 0.42 1 1 {SN VHV} GH VHV
-        gap 1.0
         mos XBD pfet 2 4 1 {BF VHV} BG VHV
         mos XBP pfet 2 4 1 {F VHV} BG VHV
         gap 0.8  tap VHV 2 VHV
@@ -128,7 +124,7 @@ set rows {
         mos XMC2 pfet 5 1 3 {INT C2 INT C2} T2 WC2  gap 0.8  tap C2 5 WC2  gap 3.8
         mos XPF pfet 2 0.5 1 {G F} VR WF  gap 0.8  tap F 2 WF  gap 3.8
         mos XBF pfet 2 0.5 1 {BG BF} VR WBF  gap 0.8  tap BF 2 WBF  gap 3.8
-        mos XGL pfet 2 1 8 {YC G YC G YC G YC G YC} VR WG  gap 0.8  tap G 2 WG  gap 3.8
+        mos XGL pfet 2 1 8 {T2 G T2 G T2 G T2 G T2} VR WG  gap 0.8  tap G 2 WG  gap 3.8
         mos XTD1 pfet 1 1 1 {T1 T} T1 WT  gap 0.8  tap T 1 WT  gap 3.8
         mos XTD2 pfet 1 1 1 {T2 T1} T2 WT1  gap 0.8  tap T1 1 WT1  gap 3.8
         mos XCD1 pfet 1 1 1 {T4 T3} T4 WT3  gap 0.8  tap T3 1 WT3  gap 3.8
@@ -186,7 +182,7 @@ set rows {
 # clearance between a row's diffusion and the next row's gate contacts: wells of different nets
 # must stay 2 um apart
 array set clearance {P3 4.0 N1 3.0}
-set ports {VHV SN INT VR NB NBC KEEP VSS SNS GH}
+set ports {VHV SN INT VR NB NBC KEEP VSS SNS}
 
 # track order where it matters: VHV runs between SN and the mirror output and cascode nets
 array set order {1,upper {SN VHV D2 GC}}

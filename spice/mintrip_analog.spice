@@ -3,7 +3,7 @@
 
 * ALWAYS ON
 XPWR VDD VSS EN DRV IG VDDS POR_N PD_N GUARD mintrip_pwr
-XBIAS VDD VHV VSS PD_N NB NBC VR IL IG HV_OK GH mintrip_bias
+XBIAS VDD VHV VSS PD_N NB NBC VR IL IG HV_OK mintrip_bias
 
 * LEVEL SHIFTERS
 XLSA VHV VSS DRV GP mintrip_lshift
@@ -12,7 +12,7 @@ XLSC VHV VSS BYP GB mintrip_lshift
 
 * DRIVE AND SENSE
 XOUT VHV SN GP GB REL OUT VSS VDD mintrip_out
-XSENSE VHV SN INT VR NB NBC KEEP VSS SN GH mintrip_sense
+XSENSE VHV SN INT VR NB NBC KEEP VSS SN mintrip_sense
 XREF VHV SN GR ARM VSS VDD mintrip_ref
 
 * DECISION

@@ -1,4 +1,4 @@
-.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL IG HV_OK GH RBM_L=149.5 RDT_L=914 RDB_L=902 RDH_L=81 RZ_L=443 RIL_L=1070
+.subckt mintrip_bias VDD VHV VSS PD_N NB NBC VR IL IG HV_OK RBM_L=149.5 RDT_L=914 RDB_L=902 RDH_L=81 RZ_L=443 RIL_L=1070
 
 * POWER-DOWN CONTROL
 * L = 0.5 keeps this always-on pair's leakage low at ff 85 C
@@ -185,19 +185,5 @@ XB1N  HVOKB HOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XB1P  HVOKB HOR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 XB2N  HV_OK HVOKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XB2P  HV_OK HVOKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-
-* SENSE SLEEP HOLD GH
-* GH drives the sense block's switch that holds the mirror gate at VHV while the bias is powered
-* down. Awake, VR sits 1 V below VHV and XHU keeps GH at VHV. In sleep PDB draws a few nA through a
-* starved stack, and three diodes stop GH 1.8 to 1.9 V below VHV, far from 5.5 V of gate-source.
-XHU  GH VR VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1   ; minimum size: it only charges a gate node
-XHD1 HD1 HD1 VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1   ; the level shifter's clamp diode, each in its own well
-XHD2 HD2 HD2 HD1 HD1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
-XHD3 GH GH HD2 HD2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
-* the cascode takes GH's drain voltage; the two diodes under it share PDB with its Vgs, which
-* keeps the stack in weak inversion: 3.6 nA at ff 85 C, 0.13 nA at tt and 12 pA at ss 0 C
-XHC  GH PDB HS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1   ; minimum width, the stack sets the current
-XHS1 HS1 HS1 HS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
-XHS2 HS2 HS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   ; L = 20 gave 0.6 nA at ff 85 C and 11 pA at ss 0 C, slow to pull GH
 
 .ends mintrip_bias

@@ -1,4 +1,4 @@
-.subckt mintrip_sense VHV SN INT VR NB NBC KEEP VSS SNS GH
+.subckt mintrip_sense VHV SN INT VR NB NBC KEEP VSS SNS
 
 * MIRROR
 * units of W=5 L=4: long L for output resistance and weak-inversion matching; M1 = 2 units, M2 = 3 units sets beta = 1.5
@@ -22,28 +22,18 @@ XPA XA XA VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XPB F XA VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPF G VR F F sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; compensation cascode, own well; short for headroom under PB
 
-* SLEEP HOLD
-* With the bias off VR sits at VHV and NB ties G to the tail, and nothing else holds either node.
-* The bias pulls GH about 1.8 V below VHV while it is powered down, so XSH keeps M1 and M2 off in
-* sleep. XSHN holds SN at VHV as well: the wake starts with SN at VHV and the sink brings it to VR
-* before act, and with M1 off nothing else would hold SN up.
-XSH G GH VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; minimum width: off while awake, its leakage into G is pA
-XSHN SN GH VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; minimum width: off while awake, its leakage into SN is pA
-
 * G CLAMP
 * With a stuck switch M1 has nothing to feed in the window, so the OTA drives G to its rail. Eight
 * copies of PF take over below F and keep PF saturated: if PF cuts off, F jumps to VHV and CM
-* lifts SN with it. They drain into YC, the sink's input, and not into the tail: at a wake with SN
-* above VR they would take half the tail from NA, and the sink, which starts at two thirds, would
-* never turn on. YC also keeps their gate-drain small: 9 V on VSS drew several nA of GIDL from G.
-XGL1 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL2 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL3 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL4 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL5 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL6 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL7 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGL8 YC VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lifts SN with it. They drain into T2, not VSS: 9 V of gate-drain drew several nA of GIDL from G.
+XGL1 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL2 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL3 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL4 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL5 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL6 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL7 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGL8 T2 VR G G sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail stack: two PMOS diodes drop about 2.6 V so that the NBC cascode stays below 4 V of Vds
 XTD1 T1 T1 T T sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
