@@ -176,3 +176,8 @@ exists and still misses, or that the part comes later, and the item is listed in
      - major
      - the trim and the threshold's steps run on from saved states (ngspice snload, at 27 C only, where it loads right), the trim's bit search starts where a comparator without offset turns, the flip is searched on the threshold's own grid, the host clock is an event-driven source, steps set by what each bench reads, KLU where no state is loaded
      - ``scripts/ci_cpu.sh``, table in the design notes: open: 5053 CPU s on 5d2a6de on the earlier machine; on this session's machine, held to two cores, 6005 CPU s on ed44fa3 and 6866 CPU s (3648 s of wall time) on db573b4, where the benches on the driver's own blocks (R31) added about 600 s
+   * - R33
+     - Power-down current at ff_hot settles at 863 nA: nothing holds the mirror gate in sleep
+     - major
+     - none kept: three attempts holding G (119 to 120 nA) broke the wake (design notes)
+     - ``sleep``, settled: open, 863 nA

@@ -152,20 +152,54 @@ Figures are SN's movement over the window for a stuck-up switch at 0.5 pF and 5 
 - **Wake at 8.0 V.** A wake leaves SN near VHV, and a sink of three units took longer than the
   14 us to act to bring it down, so MP shared SN's charge with a 0.5 pF load, SN stayed above VR
   and the working switch read 0.30 V at 8.0 V. Twelve sink units bring it down in time.
-- **Sleep operating point.** PF blocks the OTA load's path to G, so in a DC operating point of
-  sleep G sits at 8.2 V and the block draws 0.73 uA at ff_hot. After an actuation and a sleep the
-  transient sleep bench reads 161 nA for the whole driver at ff_hot, inside the limit. A long PMOS
-  diode from VHV to G fixed the operating point but cost the stuck reading (58 mV) and the cal
-  settling, so it was not kept.
-
-- **Sleep switch on G, tried and withdrawn.** With the bias off nothing holds G, which leaks to
-  about 1.8 V below VHV, and the settled sleep current is 863 nA at ff_hot (sleep bench). A
-  minimum PMOS from VHV to G, gated by a node GH that the bias pulls 1.8 to 1.9 V below VHV only
-  in sleep (3.6 nA through a stack in weak inversion, three PMOS diodes as its stop), brought the
-  settled current to 119 nA. It broke the wake: SN no longer starts near VHV, and in the whole
-  driver at tt and 8.0 V SN fell to 4.14 V during blanking, so the diagnosis failed (CI run on
-  ea930d5). A second switch from VHV to SN on GH kept SN at 7.03 V in a probe of that run's
-  deck, and is the next step. The sleep current stays listed.
+- **Sleep current, the mirror gate left free.** The sleep bench read 142 to 161 nA at ff_hot from
+  700 to 800 us, 250 to 350 us after the bias stopped, while a DC operating point of the sleep
+  state gave 0.73 to 0.86 uA. The bench read the current before it had settled. With the bias off,
+  NB and NBC sit at 0 V and VR at VHV, so NB (the OTA's input device on VR) ties G to the tail T
+  and nothing holds either node. Both leak to about 1.8 V below VHV over milliseconds, M1 lifts SN
+  to VHV, and M2's current runs through the cascode into INT, which the integrator's reset holds at
+  VSS. The sleep bench now reads the current 3 ms into a sleep, once powered up from 0 V into sleep
+  and once after an actuation, and on commit 9c3f99c it read 863 nA and 597 nA. A long PMOS diode
+  from VHV to G, tried earlier, fixed the operating point but cost the stuck reading (58 mV) and
+  the cal settling, because it also conducts while the loop runs.
+- **Attempt 1: a sleep switch on G alone.** A minimum PMOS XSH from VHV to G, on only while the
+  bias is powered down, brought the settled current to 119 nA. Its gate GH came from the bias,
+  where XHU, gated by VR, holds GH at VHV while the bias runs, and in sleep PDB pulls GH down
+  through a stack in weak inversion (3.6 nA at ff 85 C) until three PMOS diodes from VHV stop it
+  1.8 to 1.9 V below VHV. It broke the wake (CI run on ea930d5, reverted). The wake relies on SN
+  starting near VHV, where M1 leaves it, and on the sink bringing it down to VR before act. With
+  M1 held off SN sagged in sleep, and in the whole driver at tt and 8.0 V it was still at 4.14 V
+  60 us after the wake, because M1 lifts SN no faster than about 25 mV/us (the OTA's tail into
+  CM), so the diagnosis, margin, threshold, model and drift rows failed.
+- **Attempt 2: switches on G and SN.** XSHN, a second minimum PMOS on GH, held SN at VHV as well.
+  The sleep bench read 119.3 nA at ff_hot both ways, 35.8 nA at tt and 3.3 to 3.4 nA at ss_cold,
+  and the diagnosis at tt was right at 8.0 and 10.0 V (margins 445.1 and 569.1 mV). In the whole
+  CI run on b8f606d the trim at ss ran out of range at code 0: in its cal run SN was still 70 mV
+  above VR at act, 400 us after the wake, and INT read 2.7 mV. The wake now started with SN at
+  VHV and G at the clamp (the eight copies of PF), and the clamp returned PB's current into the
+  tail at T2. NA then carried only half of the tail, and the sink, which starts when NA carries
+  two thirds, never turned on. Before, G began the wake about 1.9 V below VHV, below the clamp,
+  with M1 and the adaptive tail fully on, and the sink had the whole tail. At tt the actuation's
+  load brought SN down, so only the cal run showed it. One threshold sample at tt also read the
+  reference 4 mV apart in two runs (3 mV allowed).
+- **Attempt 3: the G clamp drained into the sink's input.** With the clamp on YC its current
+  passes through XPSC into Y, so a wake with SN above VR turns the sink on. On commit 0446738 the
+  ss_cold trim at 8.0 V took code 28 and the margin read 402.7 mV, and the whole CI run met the
+  diagnosis at every corner and the sleep row (119.4 nA). It failed elsewhere: the model row read
+  99.7 mV at ss_cold against 40 mV, its loop fit landing on a mirror ratio of 1.16, and the model
+  sweep at ss_cold read the reference as 1 at every code; two threshold samples at tt read the
+  reference 4 and 6 mV apart in two runs; SN moved 44.8 mV over the window for a stuck switch at
+  tt, against 32.6 mV before. The gate-level sleep deck read 120.2 nA after a short actuation
+  with that commit's extracted sense block.
+- **A fourth try: SN held two diodes below VHV.** XSHN from VHV through two PMOS diodes left SN
+  near or below VR at the wake, so that M1 and not the sink would bring it to VR (a worktree of
+  b8f606d, not committed). The sleep bench read 119.2 nA at ff_hot, but at ss_cold and 8.0 V SN
+  was still below VR when the window opened: every variant read 1.62 to 1.75 V of INT and the
+  stuck switches read as working (diagnosis bench, margin 106 mV).
+- **Where this stands.** The sense block is as it was before the attempts, and the sleep row stays
+  listed in `signoff/pending`. A hold on G moves the wake's start: SN must start at VHV for the
+  sink and G below the clamp for the sink to have the tail. A fix needs the wake to meet both,
+  or a sink that does not depend on NA's share of the tail while G is at the clamp.
 
 ## Bias over corners (design review R6, R15, R25)
 
@@ -438,12 +472,14 @@ It stays out of CI for its time. The whole-driver benches run the same RTL in Ic
   5.5 us after en at tt and ff_hot and 6.5 us at ss_cold at both wakes, every trim bit was right,
   and VDDS sat at 0.015 to 0.018 mV asleep, for 800 to 940 CPU s a corner.
 - **Sleep after a short actuation.** The gate-level sleep deck releases act before blanking ends
-  and lets en fall at 20 us, so that the clock stops. Its current at ff_hot does not settle: 148 nA
-  at 200 to 220 us, 266 nA at 400 to 420 us and 359 nA at 480 to 500 us, 311 nA on average over
-  400 to 500 us (1146 CPU s). The same timeline with the sequencer in Icarus reads 315 nA, so the
-  gates add a few nA at most, and some node on the VHV side drifts after a short actuation. The
-  sleep bench, after a whole actuation, reads 142 nA. The cause is not found, and both items are
-  listed in `signoff/pending`.
+  and lets en fall at 20 us, so that the clock stops. Its current at ff_hot rises from 148 nA at
+  200 us to 359 nA at 500 us, 311 nA on average over 400 to 500 us (1146 CPU s), and the same
+  timeline with the sequencer in Icarus reads 315 nA, so the gates add a few nA at most. The
+  drifting node is the sense mirror's gate G (section Sense node settling), and both items stay
+  listed in `signoff/pending`. With attempt 3's sense block (commit 0446738) the gate-level deck
+  read 120.2 nA from 400 to 500 us (the deck of `make gates-sim` run in ngspice with that commit's
+  extracted sense block, 2177 CPU s), and the Icarus timeline 120.2 nA there and 119.7 nA at 2.9
+  to 3 ms.
 
 ## Driver model
 
