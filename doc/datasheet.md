@@ -240,13 +240,11 @@ sign-off run with its best figure.
   corner.
 - **Power-down current** (the sleep row, 200 nA at ff_hot). Settled, the current is 863 nA
   powered up into sleep and 597 nA after an actuation at ff_hot. With the bias off nothing holds
-  the sense mirror's gate G, which leaks to about 1.8 V below VHV until M1 and M2 conduct. Three
-  recorded attempts held G in sleep and brought the current to 119 to 120 nA, but each broke the
-  wake at another row, so the sense block is unchanged (design notes, Sense node settling).
-- **Sleep current after a short actuation.** With act released before blanking ends, the current
-  at ff_hot rises from 148 nA at 200 us to 359 nA at 500 us (311 nA on average over 400 to
-  500 us), with the sequencer in Icarus as with its gates. The drifting node is G, as in the
-  power-down current above.
+  the sense mirror's gate G, which leaks to about 1.8 V below VHV until M1 and M2 conduct. After
+  an actuation released before blanking ends, the same drift reads 311 nA on average over 400 to
+  500 us, with the sequencer in Icarus as with its gates. Three recorded attempts held G in sleep
+  and brought the current to 119 to 120 nA, but each broke the wake at another row, so the sense
+  block is unchanged (design notes, Sense node settling).
 - **Stability with no load current** (the stability row). The stability figure is taken with at
   least 10 nA of load current on OUT. With no load current the row fails. The margin at the end of
   blanking behind 0.5 pF is below 45 deg, and in the window with a stuck switch or in the cal window
